@@ -1,0 +1,89 @@
+* Lowtide error amplifier
+
+.subckt lt_amp vdd vss va vb vg nbias itp itn cal cal_b aout
+
+* Input swap
+* The non-inverting gate (inp) sees vb in normal operation and va in calibration, so that both gates sit at va.
+* L = 0.5 keeps the off-state leakage onto the gate small.
+XSWBN vb cal_b inp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSWBP vb cal inp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSWAN va cal inp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSWAP va cal_b inp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* Input pair, 16/2 a side
+* Wide for tail headroom at fast_hot, where va falls to about 0.55 V.
+XMA1 itn va tail vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMA2 itn va tail vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMB1 itp inp tail vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMB2 itp inp tail vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* Load mirror, 2/40 a side
+XML1 ml1 itn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML2 itn itn ml1 vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR1 mr1 itn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR2 itp itn mr1 vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Tail, two bias units
+XMT1 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT2 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Second stage
+* Four 2/20 devices, eight times the load's W/L. At the working point itp sits about 23 mV above itn,
+* which calibration removes. In the latched state, with itp pinned at the tail, they source more
+* than the sink at its capped current, so that state is no DC solution.
+XMC1 aout itp cs vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMC2 aout itp cs vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMC3 aout itp cs vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMC4 aout itp cs vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Second-stage pull-up limit
+* Four 2/20 devices on vg feed the second stage. Saturated they would pass about four times its
+* 80 nA, so at the working point they sit in triode with about 23 mV across them. When vg rises
+* past the working point, the limit falls with the core current, so the second stage cannot drive
+* vg far up and collapse the core, the bias leg and the sink together.
+XMLIM1 cs vg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMLIM2 cs vg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMLIM3 cs vg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMLIM4 cs vg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Second-stage sink, four bias units
+XMS1 aout nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS2 aout nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS3 aout nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS4 aout nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Bias leg
+* The 10 MOhm source resistor caps the sink current when vg falls to ground, and cuts the local
+* positive feedback from vg through nbias to the sink.
+XRD1 vdd rd1 vss sky130_fd_pr__res_xhigh_po w=0.69 l=800
+XRD2 rd1 rd2 vss sky130_fd_pr__res_xhigh_po w=0.69 l=800
+XRD3 rd2 rd3 vss sky130_fd_pr__res_xhigh_po w=0.69 l=800
+XRD4 rd3 rd4 vss sky130_fd_pr__res_xhigh_po w=0.69 l=800
+XMP rd4 vg nbias vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMN nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Miller capacitor with nulling resistor and switch
+* Rz is 2.5 MOhm, several times 1/gm2, because the second stage runs in moderate inversion and a smaller
+* Rz left the zero close to crossover (37 deg of margin with 0.63 MOhm).
+XCC itp cc1 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XRZ1 cc1 cz1 vss sky130_fd_pr__res_xhigh_po w=0.69 l=100
+XRZ2 cz1 cz2 vss sky130_fd_pr__res_xhigh_po w=0.69 l=100
+XRZ3 cz2 cz3 vss sky130_fd_pr__res_xhigh_po w=0.69 l=100
+XRZ4 cz3 cz4 vss sky130_fd_pr__res_xhigh_po w=0.69 l=100
+XRZ5 cz4 cz5 vss sky130_fd_pr__res_xhigh_po w=0.69 l=100
+XRZ6 cz5 cz6 vss sky130_fd_pr__res_xhigh_po w=0.69 l=100
+XRZ7 cz6 cz7 vss sky130_fd_pr__res_xhigh_po w=0.69 l=100
+XRZ8 cz7 cc3 vss sky130_fd_pr__res_xhigh_po w=0.69 l=100
+XSWCN cc3 cal_b aout vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSWCP cc3 cal aout vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+
+* Estimated wire loads
+CWINP inp vss 5f
+CWTAIL tail vss 5f
+CWITP itp vss 10f
+CWITN itn vss 10f
+CWAOUT aout vss 10f
+CWNB nbias vss 10f
+
+.ends lt_amp
