@@ -1,0 +1,63 @@
+* Lowtide power-up with calibration
+
+.include ../ip/lowtide.spice
+
+.param vdd=1.8
+.param tramp=20u
+.param cstart=0
+.param tref={tramp*min(1, 1.62/vdd)}
+.param trelease={tramp*min(1, 1.55/vdd) + 50u}
+.param tstop={tref + 2.3m}
+
+* Supply through its source resistance
+vsup vsup_src 0 pwl(0 0 {tramp} {vdd})
+rsup vsup_src vdd 10
+vstart vdd vdd_start 0
+vstartgnd vss_start 0 0
+
+* Clock and reset through a real source impedance
+* The clock runs from time zero, and reset is released 50 us after the ramp passes 1.55 V.
+vclk clk_src 0 pulse(0 {vdd} 5u 20n 20n 4.98u 10u)
+rclk clk_src clk 10k
+vrst rst_src 0 pwl(0 0 {trelease} 0 {trelease + 20n} {vdd})
+rrst rst_src rst_n 10k
+cclk clk 0 5f
+crst rst_n 0 5f
+
+* Analog circuit
+Xlt vdd 0 vdd_start vss_start vref cal trim0 trim1 trim2 trim3 trim4 cmp core_ok lowtide
+
+* Next stage on vref
+XCL vref 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XML 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Calibration logic
+* din = {clk, rst_n, core_ok, cmp}, dout = {ready, cal, trim[4:0]}
+abridge_in [clk rst_n core_ok cmp] [clk_d rst_d ok_d cmp_d] bridge_in
+adut [clk_d rst_d ok_d cmp_d] [ready_d cal_d trim4_d trim3_d trim2_d trim1_d trim0_d] lt_cal_logic
+abridge_out [ready_d cal_d trim4_d trim3_d trim2_d trim1_d trim0_d] [ready cal_l trim4_l trim3_l trim2_l trim1_l trim0_l] bridge_out
+.model bridge_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd})
+.model bridge_out dac_bridge(out_low=0 out_high={vdd} t_rise=20n t_fall=20n)
+.model lt_cal_logic d_cosim(simulation="$ROOT/build/cosim/lt_cal.so")
+
+* Logic outputs through the cell drive resistance
+rcal cal_l cal 5k
+rtrim4 trim4_l trim4 5k
+rtrim3 trim3_l trim3 5k
+rtrim2 trim2_l trim2 5k
+rtrim1 trim1_l trim1 5k
+rtrim0 trim0_l trim0 5k
+cready ready 0 5f
+
+* Start-up capacitor at its initial charge
+.ic v(xlt.xstart.kick)={-cstart*vdd}
+
+.tran 0.2u {tstop} 0 2u
+
+.control
+save vdd vref ready cal vsup#branch vstartgnd#branch
+run
+wrdata powerup.txt v(vdd) v(vref) v(ready) i(vsup) i(vstartgnd) v(cal)
+.endc
+
+.end

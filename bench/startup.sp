@@ -1,0 +1,47 @@
+* Lowtide core start-up with the logic held in reset
+
+.include ../ip/lowtide.spice
+
+.param vdd=1.8
+.param tramp=20u
+.param cstart=0
+.param tstop={tramp*min(1, 1.62/vdd) + 0.7m}
+
+* Supply through its source resistance
+vsup vsup_src 0 pwl(0 0 {tramp} {vdd})
+rsup vsup_src vdd 10
+vstart vdd vdd_start 0
+vstartgnd vss_start 0 0
+
+* Logic outputs at their reset levels, code 10000
+rcal cal 0 5k
+rtrim4 vdd trim4 5k
+rtrim3 trim3 0 5k
+rtrim2 trim2 0 5k
+rtrim1 trim1 0 5k
+rtrim0 trim0 0 5k
+
+* Analog circuit
+Xlt vdd 0 vdd_start vss_start vref cal trim0 trim1 trim2 trim3 trim4 cmp core_ok lowtide
+
+* Next stage on vref, and the logic inputs
+XCL vref 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XML 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+ccmp cmp 0 5f
+cok core_ok 0 5f
+
+* Thermal voltage times ln 8, the expected drop across R1
+bptat ptat 0 v=8.617333e-5*(temper+273.15)*ln(8)
+
+* Start-up capacitor at its initial charge
+.ic v(xlt.xstart.kick)={-cstart*vdd}
+
+.tran 0.2u {tstop} 0 2u
+
+.control
+save vref ptat xlt.vb xlt.xcore.qe
+run
+wrdata startup.txt (v(xlt.vb)-v(xlt.xcore.qe))/v(ptat) v(vref)
+.endc
+
+.end

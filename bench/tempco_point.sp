@@ -1,0 +1,43 @@
+* Lowtide settled point with the trim code held
+
+.param vdd=1.8
+.param code=16
+
+* Supply ramped in 20 us
+* A short power-up replaces an operating point. At 0 C the DC solver fell into the latched
+* state from every seed that was tried, while the start-up circuit reaches the working point.
+vsup vdd 0 pwl(0 0 20u {vdd})
+vstart vdd vdd_start 0
+vstartgnd vss_start 0 0
+
+* Logic outputs holding the calibrated code
+vcal cal 0 0
+vtrim4 trim4 0 pwl(0 0 20u {vdd*(floor(code/16))})
+vtrim3 trim3 0 pwl(0 0 20u {vdd*(floor(code/8)-2*floor(code/16))})
+vtrim2 trim2 0 pwl(0 0 20u {vdd*(floor(code/4)-2*floor(code/8))})
+vtrim1 trim1 0 pwl(0 0 20u {vdd*(floor(code/2)-2*floor(code/4))})
+vtrim0 trim0 0 pwl(0 0 20u {vdd*(code-2*floor(code/2))})
+
+* Analog circuit
+Xlt vdd 0 vdd_start vss_start vref cal trim0 trim1 trim2 trim3 trim4 cmp core_ok lowtide
+
+* Next stage on vref, and the logic inputs
+XCL vref 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XML 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+ccmp cmp 0 5f
+cok core_ok 0 5f
+
+* Thermal voltage times ln 8, the expected drop across R1
+bptat ptat 0 v=8.617333e-5*(temper+273.15)*ln(8)
+
+.tran 0.2u 500u 0 2u
+
+.control
+save vref ptat xlt.vb xlt.xcore.qe
+run
+let ratio = (v(xlt.vb) - v(xlt.xcore.qe)) / v(ptat)
+meas tran vref_op_v avg v(vref) from=450u to=500u
+meas tran icore_ratio avg ratio from=450u to=500u
+.endc
+
+.end
