@@ -1,0 +1,38 @@
+# Changes to the block plan
+
+Two changes were made to the block plan while the first transistor-level cut was built. Both move a device between blocks and leave the analog function as planned.
+
+## R2 moves into lt_core
+
+R1 sets the core current and R2 sets the PTAT part of Vref, so Vref depends on the ratio R2/R1 (about 10.4). A 1 % difference in sheet resistance or width between two resistors placed apart moves Vref by about 5.8 mV, more than the whole 1-sigma budget. With R1 in `lt_core` and R2 in `lt_vout`, the two could not be interdigitated, and an extracted `lt_core` would pair a drawn R1 with a schematic R2.
+
+R1 and R2 are now built in `lt_core` from one unit strip of `res_xhigh_po` (w = 0.69 um, l = 100 um, about 315 kOhm). R1 is 4 strips. R2 is 40 strips and one shorter strip (l = 60 um) that centres the temperature coefficient. The lower end of R2 is a new port, `vbe`, which goes to the emitter of Q3. `lt_vout` keeps Q3 alone.
+
+| Block | Ports before | Ports now |
+|---|---|---|
+| `lt_core` | `vdd vss vg va vb vref` | `vdd vss vg va vb vref vbe` |
+| `lt_vout` | `vref vss` | `vbe vss` |
+
+## The hold switch moves into lt_ctrl
+
+The loop is measured by Tian's method at one break point, which every feedback path must cross. The bias leg that makes `nbias` has its gate on `vg` and sits inside `lt_amp`. With the hold switch in `lt_amp` as well, a break at the amplifier's `vg` port would leave the local loop through the bias leg and the second-stage sink inside the amplifier, and the measured margin would not include it.
+
+The hold switch (a transmission gate between `aout` and `vg`, open while `cal` is high) is now in `lt_ctrl`, which already has both nets as ports. The loop bench breaks the loop on the `aout` net between `lt_amp` and `lt_ctrl`, so the main loop and the bias loop both cross the break. No port changes.
+
+## A re-power bench
+
+A bench `repower` was added. After ready the supply falls to 0.6 V in 20 us, stays there for 50 us, and ramps back to the corner's supply in 20 us, while the chip's power-on reset follows the supply through 1.55 V. Ready must rise again within 2 ms of the second crossing of 1.62 V, with Vref settled, at every corner. It shows that the discharge device in the start-up circuit empties C1 during a short dip.
+
+## The loop closes at the start of each decision
+
+In calibration the first stage's output `itp` has no defined DC level, so it integrates the imbalance of each decision. With about 2 pF on it, the next decision first had to undo the last one, and the comparator decided on the running sum. The calibrated spread of 20 samples at typical was then no better than the raw spread.
+
+`cal` is now high only for periods 2 to 5 of each 8-period decision. `cmp` is read at the end of period 5, so the comparator has four periods, and the loop stays closed for the four periods between comparisons (6 and 7 of one decision, 0 and 1 of the next). The closed loop brings `itp` back to its trip point before each comparison. The trial code is applied at the start of the decision as before. The whole sequence keeps its length, and ready still rises 93 periods after the first edge that reads `core_ok` high.
+
+## The trim reference is a follower on va
+
+The plan made the DAC's reference from a PTAT copy of `vg` and a CTAT leg. A small device on `vg` does not copy the core current over temperature (a 0.5/20 copy changed by -4.6 to +14 % over 0 to 70 C against +25 % for the core), and a wide one puts hundreds of square micrometres of gate on `vg`. The input pair's gm falls only about 2.6 % over the range, because its tail follows the core current. The reference is therefore one `nfet_01v8` follower (128/0.5) on `va` into 46.6 MOhm of `res_xhigh_po`, in deep weak inversion, whose current falls about 4 % over 0 to 70 C. It feeds a 2:1 PMOS mirror into 32 replica units of 1/3, which drive the 32 DAC units at about 105 pA each. Two 0.5/20 PMOS devices on `vg` supply the reference leg, so the DAC turns off with the core. The DAC draws about 13 nA in all.
+
+## Two benches run as transients
+
+`line` lowers the supply from 1.98 V to 1.62 V at 0.1 V/ms in a transient, and each temperature point of `tempco` is a 500 us power-up with the code held. DC continuation and single operating points fell into the latched state at low supply and at 0 C, and a transient keeps the working point.

@@ -1,0 +1,17 @@
+# Bench notes
+
+## DC continuation and the latched state
+
+The first `line` bench swept the supply with `.dc`. With the trim DAC in place, the sweep lost the working point below 1.68 V at typical and fell into the latched state (drop ratio 3.1, Vref 1.63 V), and from 1.62 V upward it jumped between false solutions. A transient that lowers the supply slowly from 1.98 V to 1.62 V keeps the working point all the way down (Vref 1.22398 V at 1.62 V). `line` is now a falling ramp of 0.1 V/ms. It falls so that C1 gives no kick.
+
+The first `tempco` command ran one operating point a temperature. At 0 C and code 10000 the solver landed in the latched state (drop ratio 3.96, Vref 1.795 V) even with `itn`, `itp` and `aout` seeded. Each temperature is now a 500 us power-up on a 20 us ramp with the code held, and Vref is the mean over the last 50 us.
+
+In both cases the guard figures caught the false state. Seeding `line` at the zero-current state (`vg` at the supply, every other seeded node at 0 V) had earlier reached the working point at all three corners, so the false state that a DC deck finds in this circuit is the latched one, not the zero one.
+
+## Start-up current
+
+The start-up block's leakage returns through `vss_start`, not `vdd_start`, because its kick device sinks from `vg`. `powerup` reads `istart_na` from the `vss_start` source.
+
+## Start-up time and a dead core
+
+A core that stays dead also settles, at a few picoamperes, so a start-up time measured against its own settled value passes. `measure.py startup` prints no start-up time when the settled drop across R1 is outside 0.7 to 1.4 times VT ln 8, and the guard rows fail. The planted fault `startup_feedback_on_vg` shows it at every corner (drop ratio near 1e-4).
