@@ -30,11 +30,9 @@ module lt_cal_reset_tb;
 
   always #(PERIOD / 2) clk = ~clk;
 
-  // Check that every output is known and at its reset value
-  // A reduction XOR is used because Icarus gets $isunknown of a
-  // concatenation wrong.
-  task automatic check_reset(input string name);
-    if (^{cal, trim, ready} !== 1'bx && cal === 1'b0 && trim === MID_CODE && ready === 1'b0) begin
+  // Count one check, and print the outputs when it fails
+  task automatic check(input bit condition, input string name);
+    if (condition) begin
       passed++;
       $display("  pass  %s", name);
     end else begin
@@ -43,14 +41,15 @@ module lt_cal_reset_tb;
     end
   endtask
 
+  // Check that every output is known and at its reset value
+  // A reduction XOR is used because Icarus gets $isunknown of a
+  // concatenation wrong.
+  task automatic check_reset(input string name);
+    check(^{cal, trim, ready} !== 1'bx && cal === 1'b0 && trim === MID_CODE && ready === 1'b0, name);
+  endtask
+
   task automatic check_known(input string name);
-    if (^{cal, trim, ready} !== 1'bx) begin
-      passed++;
-      $display("  pass  %s", name);
-    end else begin
-      failed++;
-      $display("  FAIL  %s (cal %b, trim %b, ready %b)", name, cal, trim, ready);
-    end
+    check(^{cal, trim, ready} !== 1'bx, name);
   endtask
 
   initial begin
@@ -96,13 +95,7 @@ module lt_cal_reset_tb;
     rst_n = 1'b1;
     repeat (120) @(posedge clk);
     #1;
-    if (ready === 1'b1) begin
-      passed++;
-      $display("  pass  ready reached before the second reset");
-    end else begin
-      failed++;
-      $display("  FAIL  ready reached before the second reset (ready %b)", ready);
-    end
+    check(ready === 1'b1, "ready reached before the second reset");
     @(negedge clk);
     #(PERIOD / 4);
     core_ok = 1'bx;
