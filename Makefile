@@ -5,11 +5,23 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typical
 BENCHES := powerup startup repower latch loop line psrr trim tempco logic
 
-.PHONY: all build test check signoff main sim $(BENCHES) clean
+.PHONY: all build layout test check signoff main sim $(BENCHES) clean
 
 all: build
 
-build: cosim
+build: cosim layout
+
+# Draw the blocks in Magic
+# Each script in layout/ draws one block and writes its GDS into build/layout.
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/lt_*.tcl))
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > $*.log 2>&1 < /dev/null || { tail -n 20 $*.log; exit 1; }
+	test -s $@ || { echo "layout/$*.tcl wrote no $@"; tail -n 20 $(@D)/$*.log; exit 1; }
 
 include rtl/Makefile.inc
 
