@@ -16,7 +16,8 @@ WORKING_RATIO = (0.7, 1.4)
 TEMPCO_LOW = 0.0
 TEMPCO_HIGH = 70.0
 
-POWERUP_COLUMNS = ("vdd", "vref", "ready", "idd", "istart", "cal")
+TRIM_BITS = ("trim4", "trim3", "trim2", "trim1", "trim0")
+POWERUP_COLUMNS = ("vdd", "vref", "ready", "idd", "istart", "cal", "vin") + TRIM_BITS
 STARTUP_COLUMNS = ("icore", "vref")
 
 SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
@@ -103,6 +104,20 @@ def read_wrdata(path, names):
     return data
 
 
+def read_rails(path):
+    """Read a wr_singlescale file of time, v(vdd) and one or more watched nodes."""
+    rows = read_rows(path)
+    if len(rows[0]) < 3:
+        raise MeasurementError(f"{path} has {len(rows[0])} columns, fewer than time, vdd and one watched node")
+    for number in range(1, len(rows)):
+        if rows[number][0] < rows[number - 1][0]:
+            raise MeasurementError(f"{path}: the scale goes backwards in data row {number + 1}")
+    time = [row[0] for row in rows]
+    vdd = [row[1] for row in rows]
+    nodes = [[row[column] for row in rows] for column in range(2, len(rows[0]))]
+    return time, vdd, nodes
+
+
 def read_tempco(path):
     rows = read_rows(path)
     if len(rows[0]) != 2:
@@ -181,6 +196,33 @@ def last_entry(time, values, low, high):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def code_from_levels(levels, vdd):
+    """The trim code from the final levels of trim4 down to trim0. A level far from both rails is no bit."""
+    code = 0
+    for name in TRIM_BITS:
+        level = levels[name]
+        if not (level < 0.2 * vdd or level > 0.8 * vdd):
+            raise MeasurementError(f"{name} ends at {level:.3g} V, between the logic levels of a {vdd:g} V supply")
+        code = 2 * code + (level > 0.5 * vdd)
+    return code
+
+
+def rail_excursion(time, vdd, nodes, after):
+    """Largest distance by which a watched node leaves the rails (vss at 0 V and vdd) from `after` on.
+
+    A node inside the rails counts as zero, so the figure is never negative.
+    """
+    if not time[0] <= after < time[-1]:
+        raise MeasurementError(f"the watch starts at {after:.6g} s, outside the run ({time[0]:.6g} to {time[-1]:.6g} s)")
+    worst = 0.0
+    for index, instant in enumerate(time):
+        if instant < after:
+            continue
+        for node in nodes:
+            worst = max(worst, node[index] - vdd[index], -node[index])
+    return worst
+
+
 def box_tc(temps, values):
     temps, values = list(temps), list(values)
     if len(temps) != len(values):
@@ -227,6 +269,8 @@ def measure_powerup(data, tramp, vdd, raw=False, restart=None, low=0.0):
         "vref_v": vref,
         "idd_ready_na": abs(window_mean(time, data["idd"], CURRENT_WINDOW)) * 1e9,
         "istart_na": abs(window_mean(time, data["istart"], CURRENT_WINDOW)) * 1e9,
+        "residual_mv": abs(window_mean(time, data["vin"], VREF_WINDOW)) * 1e3,
+        "code": code_from_levels({name: data[name][-1] for name in TRIM_BITS}, vdd),
     }
 
     # Take vref before calibration
@@ -290,13 +334,15 @@ def _arguments(argv):
 
     powerup = commands.add_parser("powerup", help="ready time, vref, supply and start-up current",
                                   description="Reads wrdata columns of v(vdd), v(vref), v(ready), the supply current, "
-                                  "the start-up supply current and v(cal), in that order.")
+                                  "the start-up supply current, v(cal), the amplifier's input difference v(vb) - v(va) "
+                                  "and v(trim4) down to v(trim0), in that order.")
     powerup.add_argument("file")
     powerup.add_argument("--tramp", required=True, help="programmed supply ramp, s")
     powerup.add_argument("--vdd", required=True, help="final supply, V")
     powerup.add_argument("--raw", action="store_true", help="also print vref before calibration")
     powerup.add_argument("--restart", help="time at which the supply rises again, s")
     powerup.add_argument("--low", default="0", help="supply level before the restart, V")
+    powerup.add_argument("--rails", help="wr_singlescale file of v(vdd) and the watched nodes, for rail_excursion_v")
 
     startup = commands.add_parser("startup", help="core start-up time",
                                   description="Reads wrdata columns of the core current (either sign) and v(vref).")
@@ -304,6 +350,7 @@ def _arguments(argv):
     startup.add_argument("--tramp", required=True, help="programmed supply ramp, s")
     startup.add_argument("--vdd", required=True, help="final supply, V")
     startup.add_argument("--i0", required=True, help="expected core current, A")
+    startup.add_argument("--rails", help="wr_singlescale file of v(vdd) and the watched nodes, for rail_excursion_v")
 
     tempco = commands.add_parser("tempco", help="box-method temperature coefficient",
                                  description="Reads a table of temperature (C) and vref, one row a temperature.")
@@ -313,16 +360,26 @@ def _arguments(argv):
 
 def run(argv):
     arguments = _arguments(argv)
+    if arguments.command == "tempco":
+        return {"tc_ppm": box_tc(*read_tempco(arguments.file))}
+
+    tramp = parse_quantity(arguments.tramp)
+    ramp_end = tramp
     if arguments.command == "powerup":
         data = read_wrdata(arguments.file, POWERUP_COLUMNS)
         restart = None if arguments.restart is None else parse_quantity(arguments.restart)
-        return measure_powerup(data, parse_quantity(arguments.tramp), parse_quantity(arguments.vdd),
-                               arguments.raw, restart, parse_quantity(arguments.low))
-    if arguments.command == "startup":
+        figures = measure_powerup(data, tramp, parse_quantity(arguments.vdd),
+                                  arguments.raw, restart, parse_quantity(arguments.low))
+        if restart is not None:
+            ramp_end = restart + tramp
+    else:
         data = read_wrdata(arguments.file, STARTUP_COLUMNS)
-        return measure_startup(data, parse_quantity(arguments.tramp), parse_quantity(arguments.vdd),
-                               parse_quantity(arguments.i0))
-    return {"tc_ppm": box_tc(*read_tempco(arguments.file))}
+        figures = measure_startup(data, tramp, parse_quantity(arguments.vdd), parse_quantity(arguments.i0))
+
+    # Watch the nodes after the last ramp
+    if arguments.rails:
+        figures["rail_excursion_v"] = rail_excursion(*read_rails(arguments.rails), ramp_end)
+    return figures
 
 
 def main(argv=None):

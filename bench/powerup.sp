@@ -55,9 +55,13 @@ cready ready 0 5f
 .tran 0.2u {tstop} 0 2u
 
 .control
-save vdd vref ready cal vsup#branch vstartgnd#branch
+save vdd vref ready cal vsup#branch vstartgnd#branch xlt.va xlt.vb trim4 trim3 trim2 trim1 trim0 xlt.vg xlt.itp xlt.aout xlt.nbias xlt.xcore.p1a1 xlt.xcore.p1a2 xlt.xcore.p1a3 xlt.xcore.p1b1 xlt.xcore.p1b2 xlt.xcore.p1b3 xlt.xcore.p2a1 xlt.xcore.p2a2 xlt.xcore.p2a3 xlt.xcore.p2b1 xlt.xcore.p2b2 xlt.xcore.p2b3 xlt.xcore.p3a1 xlt.xcore.p3a2 xlt.xcore.p3a3 xlt.xcore.p3b1 xlt.xcore.p3b2 xlt.xcore.p3b3
 run
-wrdata powerup.txt v(vdd) v(vref) v(ready) i(vsup) i(vstartgnd) v(cal)
+wrdata powerup.txt v(vdd) v(vref) v(ready) i(vsup) i(vstartgnd) v(cal) v(xlt.vb)-v(xlt.va) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+
+* Write the watched nodes for the rail guard
+set wr_singlescale
+wrdata rails.txt v(vdd) v(xlt.vg) v(xlt.itp) v(xlt.aout) v(xlt.nbias) v(vref) v(xlt.xcore.p1a1) v(xlt.xcore.p1a2) v(xlt.xcore.p1a3) v(xlt.xcore.p1b1) v(xlt.xcore.p1b2) v(xlt.xcore.p1b3) v(xlt.xcore.p2a1) v(xlt.xcore.p2a2) v(xlt.xcore.p2a3) v(xlt.xcore.p2b1) v(xlt.xcore.p2b2) v(xlt.xcore.p2b3) v(xlt.xcore.p3a1) v(xlt.xcore.p3a2) v(xlt.xcore.p3a3) v(xlt.xcore.p3b1) v(xlt.xcore.p3b2) v(xlt.xcore.p3b3)
 .endc
 
 .end

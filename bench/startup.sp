@@ -39,9 +39,13 @@ bptat ptat 0 v=8.617333e-5*(temper+273.15)*ln(8)
 .tran 0.2u {tstop} 0 2u
 
 .control
-save vref ptat xlt.vb xlt.xcore.qe
+save vref ptat xlt.vb xlt.xcore.qe xlt.vg xlt.itp xlt.aout xlt.nbias xlt.xcore.p1a1 xlt.xcore.p1a2 xlt.xcore.p1a3 xlt.xcore.p1b1 xlt.xcore.p1b2 xlt.xcore.p1b3 xlt.xcore.p2a1 xlt.xcore.p2a2 xlt.xcore.p2a3 xlt.xcore.p2b1 xlt.xcore.p2b2 xlt.xcore.p2b3 xlt.xcore.p3a1 xlt.xcore.p3a2 xlt.xcore.p3a3 xlt.xcore.p3b1 xlt.xcore.p3b2 xlt.xcore.p3b3 vdd
 run
 wrdata startup.txt (v(xlt.vb)-v(xlt.xcore.qe))/v(ptat) v(vref)
+
+* Write the watched nodes for the rail guard
+set wr_singlescale
+wrdata rails.txt v(vdd) v(xlt.vg) v(xlt.itp) v(xlt.aout) v(xlt.nbias) v(vref) v(xlt.xcore.p1a1) v(xlt.xcore.p1a2) v(xlt.xcore.p1a3) v(xlt.xcore.p1b1) v(xlt.xcore.p1b2) v(xlt.xcore.p1b3) v(xlt.xcore.p2a1) v(xlt.xcore.p2a2) v(xlt.xcore.p2a3) v(xlt.xcore.p2b1) v(xlt.xcore.p2b2) v(xlt.xcore.p2b3) v(xlt.xcore.p3a1) v(xlt.xcore.p3a2) v(xlt.xcore.p3a3) v(xlt.xcore.p3b1) v(xlt.xcore.p3b2) v(xlt.xcore.p3b3)
 .endc
 
 .end

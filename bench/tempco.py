@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 TEMPERATURES = [0, 10, 20, 30, 40, 50, 60, 70]
 GUARD_RATIO = (0.7, 1.4)
 GUARD_VREF = (1.1, 1.35)
+RAMP = 20e-6
 PROBLEM = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|Timestep too small|no such vector|"
                      r"Unable to open|Undefined parameter", re.IGNORECASE | re.MULTILINE)
 
@@ -49,6 +50,7 @@ def deck_body(path, replace):
 
 def simulate(folder, name, parts):
     deck = folder / f"{name}.sp"
+    (folder / "rails.txt").unlink(missing_ok=True)
     deck.write_text(f"* Lowtide tempco {name}\n" + "\n".join(parts) + "\n.end\n")
     print(f"tempco: running {deck.name}", flush=True)
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
@@ -60,22 +62,16 @@ def simulate(folder, name, parts):
     return log
 
 
+def excursion(folder):
+    """Rail excursion of the watched nodes in the run that just ended, after its supply ramp."""
+    return measure.rail_excursion(*measure.read_rails(folder / "rails.txt"), RAMP)
+
+
 def printed(log, name):
     found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", log)
     if len(found) != 1:
         raise TempcoError(f"the run printed {name} {len(found)} times, not once")
     return float(found[0])
-
-
-def code_from_levels(levels, vdd):
-    """The trim code from the final levels of trim4 down to trim0. A level far from both rails is no bit."""
-    code = 0
-    for name in ("trim4", "trim3", "trim2", "trim1", "trim0"):
-        level = levels[name]
-        if not (level < 0.2 * vdd or level > 0.8 * vdd):
-            raise TempcoError(f"{name} ends at {level:.3g} V, between the logic levels of a {vdd:g} V supply")
-        code = 2 * code + (level > 0.5 * vdd)
-    return code
 
 
 def calibrate(folder, settings, netlist):
@@ -85,16 +81,16 @@ def calibrate(folder, settings, netlist):
         raise TempcoError("the netlist holds no res_xhigh_po")
     (folder / "cells_cal.spice").write_text(scaled)
     body = deck_body(ROOT / "bench/powerup.sp", [
-        ("wrdata powerup.txt v(vdd) v(vref) v(ready) i(vsup) i(vstartgnd) v(cal)",
-         "wrdata code.txt v(ready) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)"),
-        ("save vdd vref ready cal vsup#branch vstartgnd#branch", "save ready trim4 trim3 trim2 trim1 trim0")])
+        ("wrdata powerup.txt v(vdd) v(vref) v(ready) i(vsup) i(vstartgnd) v(cal) v(xlt.vb)-v(xlt.va) "
+         "v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)",
+         "wrdata code.txt v(ready) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)")])
     simulate(folder, "calibrate", [f'.include "{settings["header"]}"', '.include "cells_cal.spice"', top_level(), body,
                                    ".param tramp=20u cstart=0", f".param vdd={settings['vdd']}"])
     data = measure.read_wrdata(folder / "code.txt", ["ready", "trim4", "trim3", "trim2", "trim1", "trim0"])
     vdd = float(settings["vdd"])
     if data["ready"][-1] < vdd / 2:
         raise TempcoError("ready never rose in the calibration run")
-    return code_from_levels({name: values[-1] for name, values in data.items()}, vdd)
+    return measure.code_from_levels({name: values[-1] for name, values in data.items()}, vdd), excursion(folder)
 
 
 def main():
@@ -105,8 +101,8 @@ def main():
     netlist = Path(settings["netlist"]).read_text()
 
     # Calibrate at the corner
-    code = calibrate(folder, settings, netlist)
-    print(f"tempco: {settings['corner']} calibrated to code {code:05b}", flush=True)
+    code, worst = calibrate(folder, settings, netlist)
+    print(f"tempco: {settings['corner']} calibrated to code {code:05b}, rail excursion {worst:.3g} V", flush=True)
 
     # Hold the code over temperature
     body = deck_body(ROOT / "bench/tempco_point.sp", [])
@@ -121,9 +117,11 @@ def main():
         if not GUARD_RATIO[0] <= ratio <= GUARD_RATIO[1] or not GUARD_VREF[0] <= vref <= GUARD_VREF[1]:
             raise TempcoError(f"at {temperature} C the core is not at its working point (drop ratio {ratio:.3g}, vref {vref:.4g} V)")
         values.append(vref)
+        worst = max(worst, excursion(folder))
         print(f"tempco: {temperature} C vref {vref:.6f} V", flush=True)
 
     print(f"code = {code}")
+    print(f"rail_excursion_v = {worst:.4f}")
     print(f"vref_27_v = {measure.value_at(TEMPERATURES, values, 27):.6f}")
     print(f"tc_ppm = {measure.box_tc(TEMPERATURES, values):.4f}")
 

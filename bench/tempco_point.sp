@@ -3,10 +3,11 @@
 .param vdd=1.8
 .param code=16
 
-* Supply ramped in 20 us
+* Supply ramped in 20 us through its source resistance
 * A short power-up replaces an operating point. At 0 C the DC solver fell into the latched
 * state from every seed that was tried, while the start-up circuit reaches the working point.
-vsup vdd 0 pwl(0 0 20u {vdd})
+vsup vsup_src 0 pwl(0 0 20u {vdd})
+rsup vsup_src vdd 10
 vstart vdd vdd_start 0
 vstartgnd vss_start 0 0
 
@@ -33,11 +34,15 @@ bptat ptat 0 v=8.617333e-5*(temper+273.15)*ln(8)
 .tran 0.2u 500u 0 2u
 
 .control
-save vref ptat xlt.vb xlt.xcore.qe
+save vref ptat xlt.vb xlt.xcore.qe vdd xlt.vg xlt.itp xlt.aout xlt.nbias xlt.xcore.p1a1 xlt.xcore.p1a2 xlt.xcore.p1a3 xlt.xcore.p1b1 xlt.xcore.p1b2 xlt.xcore.p1b3 xlt.xcore.p2a1 xlt.xcore.p2a2 xlt.xcore.p2a3 xlt.xcore.p2b1 xlt.xcore.p2b2 xlt.xcore.p2b3 xlt.xcore.p3a1 xlt.xcore.p3a2 xlt.xcore.p3a3 xlt.xcore.p3b1 xlt.xcore.p3b2 xlt.xcore.p3b3
 run
 let ratio = (v(xlt.vb) - v(xlt.xcore.qe)) / v(ptat)
 meas tran vref_op_v avg v(vref) from=450u to=500u
 meas tran icore_ratio avg ratio from=450u to=500u
+
+* Write the watched nodes for the rail guard
+set wr_singlescale
+wrdata rails.txt v(vdd) v(vref) v(xlt.vg) v(xlt.itp) v(xlt.aout) v(xlt.nbias) v(xlt.xcore.p1a1) v(xlt.xcore.p1a2) v(xlt.xcore.p1a3) v(xlt.xcore.p1b1) v(xlt.xcore.p1b2) v(xlt.xcore.p1b3) v(xlt.xcore.p2a1) v(xlt.xcore.p2a2) v(xlt.xcore.p2a3) v(xlt.xcore.p2b1) v(xlt.xcore.p2b2) v(xlt.xcore.p2b3) v(xlt.xcore.p3a1) v(xlt.xcore.p3a2) v(xlt.xcore.p3a3) v(xlt.xcore.p3b1) v(xlt.xcore.p3b2) v(xlt.xcore.p3b3)
 .endc
 
 .end

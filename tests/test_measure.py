@@ -157,13 +157,16 @@ class TestReference(unittest.TestCase):
         self.assertAlmostEqual(measure.t_ref(20e-6, 1.5), 20e-6, delta=1e-15)
 
 
-def powerup_waves(tramp=1e-3, vdd=1.8, ready=None, end=3.5e-3, supply_top=None, supply=None, cal=None):
+def powerup_waves(tramp=1e-3, vdd=1.8, ready=None, end=3.5e-3, supply_top=None, supply=None, cal=None, vin=None,
+                  code="10110"):
     """Power-up waveforms whose figures are known.
 
     Ready crosses vdd/2 at 1.85 ms, vref is 1.2 V there and averages
     1.23 V over the last 50 us, the supply current averages -290 nA and
     the start-up current 0.06 nA over the last 100 us. Calibration starts at
-    1.2 ms, and vref averages 1.22 V over the 50 us before it.
+    1.2 ms, and vref averages 1.22 V over the 50 us before it. The input
+    difference averages -0.2 mV over the last 50 us, and the code ends at
+    10110 after passing through 10000.
     """
     last = end - 100e-6
     middle = end - 50e-6
@@ -176,7 +179,11 @@ def powerup_waves(tramp=1e-3, vdd=1.8, ready=None, end=3.5e-3, supply_top=None, 
     istart = [(0, 0), (0.5e-3, 20e-9), (last - 10e-6, 2e-9), (last - 9e-6, 0.1e-9), (middle, 0.1e-9),
               (middle + 1e-9, 0.02e-9), (1, 0.02e-9)]
     cal = cal or [(0, 0), (1.199e-3, 0), (1.201e-3, vdd), (1.6e-3, vdd), (1.602e-3, 0), (1, 0)]
-    waves = (supply, vref, ready, idd, istart, cal)
+    vin = vin or [(0, 0), (middle, 1e-3), (middle + 1e-9, -0.3e-3), (end - 25e-6, -0.3e-3), (end - 25e-6 + 1e-9, -0.1e-3),
+                  (1, -0.1e-3)]
+    bits = [[(0, vdd if index == 0 else 0), (1.5e-3, vdd if index == 0 else 0),
+             (1.5e-3 + 20e-9, vdd if bit == "1" else 0), (1, vdd if bit == "1" else 0)] for index, bit in enumerate(code)]
+    waves = (supply, vref, ready, idd, istart, cal, vin, *bits)
     time = grid(end, 10e-6, [(last, middle, 0.1e-6)], waves)
     columns = [[pwl(points, instant) for instant in time] for points in waves]
     return time, columns
@@ -200,6 +207,25 @@ class TestPowerup(Folder):
         self.assertAlmostEqual(figures["vref_error_pct"], 0.03 / 1.23 * 100, delta=1e-3)
         self.assertAlmostEqual(figures["idd_ready_na"], 290.0, delta=0.01)
         self.assertAlmostEqual(figures["istart_na"], 0.06, delta=1e-4)
+        self.assertAlmostEqual(figures["residual_mv"], 0.2, delta=1e-4)
+        self.assertEqual(figures["code"], 22)
+
+    def test_residual_and_code(self):
+        # The residual takes either sign of the input difference, and the code is read MSB first
+        positive = [(0, 0.45e-3), (1, 0.45e-3)]
+        figures = self.figures(self.measure(vin=positive, code="01001"))
+        self.assertAlmostEqual(figures["residual_mv"], 0.45, delta=1e-6)
+        self.assertEqual(figures["code"], 9)
+        figures = self.figures(self.measure(vin=[(0, -0.45e-3), (1, -0.45e-3)], code="10010"))
+        self.assertAlmostEqual(figures["residual_mv"], 0.45, delta=1e-6)
+        self.assertEqual(figures["code"], 18)
+
+        # A trim line left between the logic levels is no code
+        time, columns = powerup_waves()
+        columns[9] = [0.9] * len(time)
+        write_wrdata(self.path / "middle.txt", time, columns)
+        self.assertFails(run_cli("powerup", self.path / "middle.txt", "--tramp", 1e-3, "--vdd", 1.8),
+                         "between the logic levels")
 
     def test_slow_corner_never_crosses(self):
         # Behind the source resistance the supply stops short of 1.62 V
@@ -367,6 +393,93 @@ class TestStartup(Folder):
         (self.path / "text.txt").write_text(" 0 0 0 1.2\n 1e-6 4e-8 1e-6 garbage\n")
         self.assertFails(run_cli("startup", self.path / "text.txt", "--tramp", 20e-6, "--vdd", 1.8, "--i0", 40e-9),
                          "not a row of numbers")
+
+
+class TestRails(Folder):
+    """The supply ramps to 1.8 V in 20 us, and the run lasts 300 us."""
+
+    SUPPLY = [(0, 0), (20e-6, 1.8), (1, 1.8)]
+    CALM = [(0, 0), (20e-6, 0.9), (1, 0.9)]
+
+    @classmethod
+    def setUpClass(cls):
+        print("\nmeasure: rail excursion", file=sys.stderr)
+
+    def write(self, nodes, name="rails.txt", end=300e-6):
+        corners = [self.SUPPLY, *nodes]
+        time = grid(end, 1e-6, corners=corners)
+        write_wrdata(self.path / name, time, [[pwl(points, instant) for instant in time] for points in corners],
+                     single=True)
+        return self.path / name
+
+    def excursion(self, nodes, after=20e-6):
+        return measure.rail_excursion(*measure.read_rails(self.write(nodes)), after)
+
+    def test_inside_the_rails(self):
+        self.assertEqual(self.excursion([self.CALM, [(0, 0), (1, 1.8)]]), 0.0)
+
+    def test_above_and_below(self):
+        above = [(0, 0), (100e-6, 1.8), (110e-6, 2.2), (120e-6, 1.8), (1, 1.8)]
+        below = [(0, 0), (150e-6, 0), (160e-6, -0.5), (170e-6, 0), (1, 0)]
+        self.assertAlmostEqual(self.excursion([above]), 0.4, delta=1e-9)
+        self.assertAlmostEqual(self.excursion([below]), 0.5, delta=1e-9)
+
+        # The larger one wins in either column order
+        self.assertAlmostEqual(self.excursion([above, below]), 0.5, delta=1e-9)
+        self.assertAlmostEqual(self.excursion([below, above]), 0.5, delta=1e-9)
+        smaller = [(0, 0), (150e-6, 0), (160e-6, -0.3), (170e-6, 0), (1, 0)]
+        self.assertAlmostEqual(self.excursion([above, smaller]), 0.4, delta=1e-9)
+        self.assertAlmostEqual(self.excursion([smaller, above]), 0.4, delta=1e-9)
+
+    def test_follows_the_supply(self):
+        # 1.9 V is outside a 1.8 V rail but inside a 1.98 V one
+        node = [(0, 0), (100e-6, 1.9), (1, 1.9)]
+        self.assertAlmostEqual(self.excursion([node]), 0.1, delta=1e-9)
+        self.SUPPLY = [(0, 0), (20e-6, 1.98), (1, 1.98)]
+        self.assertEqual(self.excursion([node]), 0.0)
+
+    def test_ramp_is_not_watched(self):
+        # The kick drives a node below ground during the ramp only
+        ramp = [(0, 0), (5e-6, -1.0), (15e-6, 0), (1, 0.5)]
+        self.assertEqual(self.excursion([ramp]), 0.0)
+        self.assertAlmostEqual(self.excursion([ramp], after=0), 1.0, delta=1e-9)
+
+    def test_command_line(self):
+        time, columns = powerup_waves(tramp=20e-6, end=2.5e-3)
+        write_wrdata(self.path / "powerup.txt", time, columns)
+        high = [(0, 0), (1e-3, 1.8), (1.01e-3, 2.1), (1.02e-3, 1.8), (1, 1.8)]
+        rails = self.write([self.CALM, high], end=2.5e-3)
+        figures = self.figures(run_cli("powerup", self.path / "powerup.txt", "--tramp", 20e-6, "--vdd", 1.8,
+                                       "--rails", rails))
+        self.assertAlmostEqual(figures["rail_excursion_v"], 0.3, delta=1e-6)
+        self.assertNotIn("rail_excursion_v", self.figures(run_cli("powerup", self.path / "powerup.txt",
+                                                                  "--tramp", 20e-6, "--vdd", 1.8)))
+
+        # A restart moves the watch to the end of the second ramp
+        figures = self.figures(run_cli("powerup", self.path / "powerup.txt", "--tramp", 20e-6, "--vdd", 1.8,
+                                       "--restart", "1.1m", "--low", 0.6, "--rails", rails))
+        self.assertEqual(figures["rail_excursion_v"], 0.0)
+
+    def test_bad_input(self):
+        arguments = ("--tramp", 20e-6, "--vdd", 1.8, "--rails")
+        time, columns = powerup_waves(tramp=20e-6, end=2.5e-3)
+        write_wrdata(self.path / "powerup.txt", time, columns)
+        self.assertFails(run_cli("powerup", self.path / "powerup.txt", *arguments, self.path / "none.txt"),
+                         "cannot read")
+        (self.path / "narrow.txt").write_text(" 0 1.8\n 1e-3 1.8\n")
+        self.assertFails(run_cli("powerup", self.path / "powerup.txt", *arguments, self.path / "narrow.txt"),
+                         "fewer than time, vdd and one watched node")
+        (self.path / "text.txt").write_text(" 0 1.8 0.5\n 1e-3 1.8 x\n")
+        self.assertFails(run_cli("powerup", self.path / "powerup.txt", *arguments, self.path / "text.txt"),
+                         "not a row of numbers")
+        (self.path / "backwards.txt").write_text(" 0 1.8 0.5\n 2e-3 1.8 0.5\n 1e-3 1.8 0.5\n")
+        self.assertFails(run_cli("powerup", self.path / "powerup.txt", *arguments, self.path / "backwards.txt"),
+                         "backwards")
+
+        # A file that ends before the ramp does has nothing to watch
+        (self.path / "early.txt").write_text(" 0 0 0\n 10e-6 0.9 0.2\n")
+        self.assertFails(run_cli("powerup", self.path / "powerup.txt", *arguments, self.path / "early.txt"),
+                         "outside the run")
 
 
 class TestTempco(Folder):

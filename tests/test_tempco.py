@@ -1,4 +1,4 @@
-"""Tests of the calibration read-out in the tempco command."""
+"""Tests of the calibration read-out and the tempco command."""
 
 import os
 import subprocess
@@ -8,7 +8,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "bench"))
-import tempco  # noqa: E402
+import measure  # noqa: E402
 
 
 def levels(bits, vdd=1.8, high=None):
@@ -18,20 +18,20 @@ def levels(bits, vdd=1.8, high=None):
 
 class CodeReadout(unittest.TestCase):
     def test_known_codes(self):
-        print("tempco: codes read MSB first from trim4")
-        self.assertEqual(tempco.code_from_levels(levels("10110"), 1.8), 22)
-        self.assertEqual(tempco.code_from_levels(levels("01101"), 1.8), 13)
-        self.assertEqual(tempco.code_from_levels(levels("00001"), 1.62), 1)
-        self.assertEqual(tempco.code_from_levels(levels("10000"), 1.98), 16)
-        self.assertEqual(tempco.code_from_levels(levels("11111", 1.98, 1.7), 1.98), 31)
+        print("measure: codes read MSB first from trim4")
+        self.assertEqual(measure.code_from_levels(levels("10110"), 1.8), 22)
+        self.assertEqual(measure.code_from_levels(levels("01101"), 1.8), 13)
+        self.assertEqual(measure.code_from_levels(levels("00001"), 1.62), 1)
+        self.assertEqual(measure.code_from_levels(levels("10000"), 1.98), 16)
+        self.assertEqual(measure.code_from_levels(levels("11111", 1.98, 1.7), 1.98), 31)
 
     def test_undecided_level_fails(self):
-        print("tempco: a level near mid-supply must fail")
+        print("measure: a level near mid-supply must fail")
         middle = levels("10110") | {"trim2": 0.9}
-        with self.assertRaises(tempco.TempcoError):
-            tempco.code_from_levels(middle, 1.8)
+        with self.assertRaises(measure.MeasurementError):
+            measure.code_from_levels(middle, 1.8)
         with self.assertRaises(KeyError):
-            tempco.code_from_levels({"trim4": 1.8}, 1.8)
+            measure.code_from_levels({"trim4": 1.8}, 1.8)
 
     def test_outside_signoff_fails(self):
         print("tempco: the command must fail without the sign-off environment")
