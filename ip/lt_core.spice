@@ -55,60 +55,53 @@ XQ8P vss vss qe sky130_fd_pr__pnp_05v5_W0p68L0p68
 
 * R1, four strips
 * Every strip of R1 and R2 is the same 0.69/100 unit (315 kOhm), so that the two can be interdigitated.
-XR1A vb r1n1 vss sky130_fd_pr__res_xhigh_po w=0.69 l=100
-XR1B r1n1 r1n2 vss sky130_fd_pr__res_xhigh_po w=0.69 l=100
-XR1C r1n2 r1n3 vss sky130_fd_pr__res_xhigh_po w=0.69 l=100
-XR1D r1n3 qe vss sky130_fd_pr__res_xhigh_po w=0.69 l=100
+XR1A vb r1n1 vss sky130_fd_pr__res_xhigh_po_0p69 l=100
+XR1B r1n1 r1n2 vss sky130_fd_pr__res_xhigh_po_0p69 l=100
+XR1C r1n2 r1n3 vss sky130_fd_pr__res_xhigh_po_0p69 l=100
+XR1D r1n3 qe vss sky130_fd_pr__res_xhigh_po_0p69 l=100
 
 * R2, 40 strips and a trim strip
-* The 60 um trim strip centres the temperature coefficient with the resistor TC restored.
-XR2_1 vref r2n1 vss sky130_fd_pr__res_xhigh_po w=0.69 l=100
-XR2_2 r2n1 r2n2 vss sky130_fd_pr__res_xhigh_po w=0.69 l=100
-XR2_3 r2n2 r2n3 vss sky130_fd_pr__res_xhigh_po w=0.69 l=100
-XR2_4 r2n3 r2n4 vss sky130_fd_pr__res_xhigh_po w=0.69 l=100
-XR2_5 r2n4 r2n5 vss sky130_fd_pr__res_xhigh_po w=0.69 l=100
-XR2_6 r2n5 r2n6 vss sky130_fd_pr__res_xhigh_po w=0.69 l=100
-XR2_7 r2n6 r2n7 vss sky130_fd_pr__res_xhigh_po w=0.69 l=100
-XR2_8 r2n7 r2n8 vss sky130_fd_pr__res_xhigh_po w=0.69 l=100
-XR2_9 r2n8 r2n9 vss sky130_fd_pr__res_xhigh_po w=0.69 l=100
-XR2_10 r2n9 r2n10 vss sky130_fd_pr__res_xhigh_po w=0.69 l=100
-XR2_11 r2n10 r2n11 vss sky130_fd_pr__res_xhigh_po w=0.69 l=100
-XR2_12 r2n11 r2n12 vss sky130_fd_pr__res_xhigh_po w=0.69 l=100
-XR2_13 r2n12 r2n13 vss sky130_fd_pr__res_xhigh_po w=0.69 l=100
-XR2_14 r2n13 r2n14 vss sky130_fd_pr__res_xhigh_po w=0.69 l=100
-XR2_15 r2n14 r2n15 vss sky130_fd_pr__res_xhigh_po w=0.69 l=100
-XR2_16 r2n15 r2n16 vss sky130_fd_pr__res_xhigh_po w=0.69 l=100
-XR2_17 r2n16 r2n17 vss sky130_fd_pr__res_xhigh_po w=0.69 l=100
-XR2_18 r2n17 r2n18 vss sky130_fd_pr__res_xhigh_po w=0.69 l=100
-XR2_19 r2n18 r2n19 vss sky130_fd_pr__res_xhigh_po w=0.69 l=100
-XR2_20 r2n19 r2n20 vss sky130_fd_pr__res_xhigh_po w=0.69 l=100
-XR2_21 r2n20 r2n21 vss sky130_fd_pr__res_xhigh_po w=0.69 l=100
-XR2_22 r2n21 r2n22 vss sky130_fd_pr__res_xhigh_po w=0.69 l=100
-XR2_23 r2n22 r2n23 vss sky130_fd_pr__res_xhigh_po w=0.69 l=100
-XR2_24 r2n23 r2n24 vss sky130_fd_pr__res_xhigh_po w=0.69 l=100
-XR2_25 r2n24 r2n25 vss sky130_fd_pr__res_xhigh_po w=0.69 l=100
-XR2_26 r2n25 r2n26 vss sky130_fd_pr__res_xhigh_po w=0.69 l=100
-XR2_27 r2n26 r2n27 vss sky130_fd_pr__res_xhigh_po w=0.69 l=100
-XR2_28 r2n27 r2n28 vss sky130_fd_pr__res_xhigh_po w=0.69 l=100
-XR2_29 r2n28 r2n29 vss sky130_fd_pr__res_xhigh_po w=0.69 l=100
-XR2_30 r2n29 r2n30 vss sky130_fd_pr__res_xhigh_po w=0.69 l=100
-XR2_31 r2n30 r2n31 vss sky130_fd_pr__res_xhigh_po w=0.69 l=100
-XR2_32 r2n31 r2n32 vss sky130_fd_pr__res_xhigh_po w=0.69 l=100
-XR2_33 r2n32 r2n33 vss sky130_fd_pr__res_xhigh_po w=0.69 l=100
-XR2_34 r2n33 r2n34 vss sky130_fd_pr__res_xhigh_po w=0.69 l=100
-XR2_35 r2n34 r2n35 vss sky130_fd_pr__res_xhigh_po w=0.69 l=100
-XR2_36 r2n35 r2n36 vss sky130_fd_pr__res_xhigh_po w=0.69 l=100
-XR2_37 r2n36 r2n37 vss sky130_fd_pr__res_xhigh_po w=0.69 l=100
-XR2_38 r2n37 r2n38 vss sky130_fd_pr__res_xhigh_po w=0.69 l=100
-XR2_39 r2n38 r2n39 vss sky130_fd_pr__res_xhigh_po w=0.69 l=100
-XR2_40 r2n39 r2n40 vss sky130_fd_pr__res_xhigh_po w=0.69 l=100
-XR2_T r2n40 vbe vss sky130_fd_pr__res_xhigh_po w=0.69 l=50
-
-* Estimated wire loads
-CWvg vg vss 10f
-CWva va vss 10f
-CWvb vb vss 10f
-CWvref vref vss 10f
-CWqe qe vss 10f
+* The 50 um trim strip centres the temperature coefficient with the resistor TC restored.
+XR2_1 vref r2n1 vss sky130_fd_pr__res_xhigh_po_0p69 l=100
+XR2_2 r2n1 r2n2 vss sky130_fd_pr__res_xhigh_po_0p69 l=100
+XR2_3 r2n2 r2n3 vss sky130_fd_pr__res_xhigh_po_0p69 l=100
+XR2_4 r2n3 r2n4 vss sky130_fd_pr__res_xhigh_po_0p69 l=100
+XR2_5 r2n4 r2n5 vss sky130_fd_pr__res_xhigh_po_0p69 l=100
+XR2_6 r2n5 r2n6 vss sky130_fd_pr__res_xhigh_po_0p69 l=100
+XR2_7 r2n6 r2n7 vss sky130_fd_pr__res_xhigh_po_0p69 l=100
+XR2_8 r2n7 r2n8 vss sky130_fd_pr__res_xhigh_po_0p69 l=100
+XR2_9 r2n8 r2n9 vss sky130_fd_pr__res_xhigh_po_0p69 l=100
+XR2_10 r2n9 r2n10 vss sky130_fd_pr__res_xhigh_po_0p69 l=100
+XR2_11 r2n10 r2n11 vss sky130_fd_pr__res_xhigh_po_0p69 l=100
+XR2_12 r2n11 r2n12 vss sky130_fd_pr__res_xhigh_po_0p69 l=100
+XR2_13 r2n12 r2n13 vss sky130_fd_pr__res_xhigh_po_0p69 l=100
+XR2_14 r2n13 r2n14 vss sky130_fd_pr__res_xhigh_po_0p69 l=100
+XR2_15 r2n14 r2n15 vss sky130_fd_pr__res_xhigh_po_0p69 l=100
+XR2_16 r2n15 r2n16 vss sky130_fd_pr__res_xhigh_po_0p69 l=100
+XR2_17 r2n16 r2n17 vss sky130_fd_pr__res_xhigh_po_0p69 l=100
+XR2_18 r2n17 r2n18 vss sky130_fd_pr__res_xhigh_po_0p69 l=100
+XR2_19 r2n18 r2n19 vss sky130_fd_pr__res_xhigh_po_0p69 l=100
+XR2_20 r2n19 r2n20 vss sky130_fd_pr__res_xhigh_po_0p69 l=100
+XR2_21 r2n20 r2n21 vss sky130_fd_pr__res_xhigh_po_0p69 l=100
+XR2_22 r2n21 r2n22 vss sky130_fd_pr__res_xhigh_po_0p69 l=100
+XR2_23 r2n22 r2n23 vss sky130_fd_pr__res_xhigh_po_0p69 l=100
+XR2_24 r2n23 r2n24 vss sky130_fd_pr__res_xhigh_po_0p69 l=100
+XR2_25 r2n24 r2n25 vss sky130_fd_pr__res_xhigh_po_0p69 l=100
+XR2_26 r2n25 r2n26 vss sky130_fd_pr__res_xhigh_po_0p69 l=100
+XR2_27 r2n26 r2n27 vss sky130_fd_pr__res_xhigh_po_0p69 l=100
+XR2_28 r2n27 r2n28 vss sky130_fd_pr__res_xhigh_po_0p69 l=100
+XR2_29 r2n28 r2n29 vss sky130_fd_pr__res_xhigh_po_0p69 l=100
+XR2_30 r2n29 r2n30 vss sky130_fd_pr__res_xhigh_po_0p69 l=100
+XR2_31 r2n30 r2n31 vss sky130_fd_pr__res_xhigh_po_0p69 l=100
+XR2_32 r2n31 r2n32 vss sky130_fd_pr__res_xhigh_po_0p69 l=100
+XR2_33 r2n32 r2n33 vss sky130_fd_pr__res_xhigh_po_0p69 l=100
+XR2_34 r2n33 r2n34 vss sky130_fd_pr__res_xhigh_po_0p69 l=100
+XR2_35 r2n34 r2n35 vss sky130_fd_pr__res_xhigh_po_0p69 l=100
+XR2_36 r2n35 r2n36 vss sky130_fd_pr__res_xhigh_po_0p69 l=100
+XR2_37 r2n36 r2n37 vss sky130_fd_pr__res_xhigh_po_0p69 l=100
+XR2_38 r2n37 r2n38 vss sky130_fd_pr__res_xhigh_po_0p69 l=100
+XR2_39 r2n38 r2n39 vss sky130_fd_pr__res_xhigh_po_0p69 l=100
+XR2_40 r2n39 r2n40 vss sky130_fd_pr__res_xhigh_po_0p69 l=100
+XR2_T r2n40 vbe vss sky130_fd_pr__res_xhigh_po_0p69 l=50
 
 .ends lt_core
