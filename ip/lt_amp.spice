@@ -54,36 +54,60 @@ XMS4 aout nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 
 
 * Bias leg
 * The 10 MOhm source resistor caps the sink current when vg falls to ground, and cuts the local
-* positive feedback from vg through nbias to the sink.
-XRD1 vdd rd1 vss sky130_fd_pr__res_xhigh_po w=0.69 l=800
-XRD2 rd1 rd2 vss sky130_fd_pr__res_xhigh_po w=0.69 l=800
-XRD3 rd2 rd3 vss sky130_fd_pr__res_xhigh_po w=0.69 l=800
-XRD4 rd3 rd4 vss sky130_fd_pr__res_xhigh_po w=0.69 l=800
-XMP rd4 vg nbias vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* positive feedback from vg through nbias to the sink. It is drawn as 32 strips of 100 um in series.
+XRD1 vdd rd1 vss sky130_fd_pr__res_xhigh_po_0p69 l=100
+XRD2 rd1 rd2 vss sky130_fd_pr__res_xhigh_po_0p69 l=100
+XRD3 rd2 rd3 vss sky130_fd_pr__res_xhigh_po_0p69 l=100
+XRD4 rd3 rd4 vss sky130_fd_pr__res_xhigh_po_0p69 l=100
+XRD5 rd4 rd5 vss sky130_fd_pr__res_xhigh_po_0p69 l=100
+XRD6 rd5 rd6 vss sky130_fd_pr__res_xhigh_po_0p69 l=100
+XRD7 rd6 rd7 vss sky130_fd_pr__res_xhigh_po_0p69 l=100
+XRD8 rd7 rd8 vss sky130_fd_pr__res_xhigh_po_0p69 l=100
+XRD9 rd8 rd9 vss sky130_fd_pr__res_xhigh_po_0p69 l=100
+XRD10 rd9 rd10 vss sky130_fd_pr__res_xhigh_po_0p69 l=100
+XRD11 rd10 rd11 vss sky130_fd_pr__res_xhigh_po_0p69 l=100
+XRD12 rd11 rd12 vss sky130_fd_pr__res_xhigh_po_0p69 l=100
+XRD13 rd12 rd13 vss sky130_fd_pr__res_xhigh_po_0p69 l=100
+XRD14 rd13 rd14 vss sky130_fd_pr__res_xhigh_po_0p69 l=100
+XRD15 rd14 rd15 vss sky130_fd_pr__res_xhigh_po_0p69 l=100
+XRD16 rd15 rd16 vss sky130_fd_pr__res_xhigh_po_0p69 l=100
+XRD17 rd16 rd17 vss sky130_fd_pr__res_xhigh_po_0p69 l=100
+XRD18 rd17 rd18 vss sky130_fd_pr__res_xhigh_po_0p69 l=100
+XRD19 rd18 rd19 vss sky130_fd_pr__res_xhigh_po_0p69 l=100
+XRD20 rd19 rd20 vss sky130_fd_pr__res_xhigh_po_0p69 l=100
+XRD21 rd20 rd21 vss sky130_fd_pr__res_xhigh_po_0p69 l=100
+XRD22 rd21 rd22 vss sky130_fd_pr__res_xhigh_po_0p69 l=100
+XRD23 rd22 rd23 vss sky130_fd_pr__res_xhigh_po_0p69 l=100
+XRD24 rd23 rd24 vss sky130_fd_pr__res_xhigh_po_0p69 l=100
+XRD25 rd24 rd25 vss sky130_fd_pr__res_xhigh_po_0p69 l=100
+XRD26 rd25 rd26 vss sky130_fd_pr__res_xhigh_po_0p69 l=100
+XRD27 rd26 rd27 vss sky130_fd_pr__res_xhigh_po_0p69 l=100
+XRD28 rd27 rd28 vss sky130_fd_pr__res_xhigh_po_0p69 l=100
+XRD29 rd28 rd29 vss sky130_fd_pr__res_xhigh_po_0p69 l=100
+XRD30 rd29 rd30 vss sky130_fd_pr__res_xhigh_po_0p69 l=100
+XRD31 rd30 rd31 vss sky130_fd_pr__res_xhigh_po_0p69 l=100
+XRD32 rd31 rd32 vss sky130_fd_pr__res_xhigh_po_0p69 l=100
+XMP rd32 vg nbias vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMN nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Miller capacitor with nulling resistor and switch
 * Rz is 2.5 MOhm, several times 1/gm2, because the second stage runs in moderate inversion and a smaller
 * Rz left the zero close to crossover (37 deg of margin with 0.63 MOhm).
-XCC itp cc1 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XRZ1 cc1 cz1 vss sky130_fd_pr__res_xhigh_po w=0.69 l=100
-XRZ2 cz1 cz2 vss sky130_fd_pr__res_xhigh_po w=0.69 l=100
-XRZ3 cz2 cz3 vss sky130_fd_pr__res_xhigh_po w=0.69 l=100
-XRZ4 cz3 cz4 vss sky130_fd_pr__res_xhigh_po w=0.69 l=100
-XRZ5 cz4 cz5 vss sky130_fd_pr__res_xhigh_po w=0.69 l=100
-XRZ6 cz5 cz6 vss sky130_fd_pr__res_xhigh_po w=0.69 l=100
-XRZ7 cz6 cz7 vss sky130_fd_pr__res_xhigh_po w=0.69 l=100
-XRZ8 cz7 cc3 vss sky130_fd_pr__res_xhigh_po w=0.69 l=100
+* Cc is four 25 um units, because the kit's generator draws at most 30 um a side and LVS compares
+* the units after merging, perimeter term included.
+XCC1 itp cc1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCC2 itp cc1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCC3 itp cc1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCC4 itp cc1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XRZ1 cc1 cz1 vss sky130_fd_pr__res_xhigh_po_0p69 l=100
+XRZ2 cz1 cz2 vss sky130_fd_pr__res_xhigh_po_0p69 l=100
+XRZ3 cz2 cz3 vss sky130_fd_pr__res_xhigh_po_0p69 l=100
+XRZ4 cz3 cz4 vss sky130_fd_pr__res_xhigh_po_0p69 l=100
+XRZ5 cz4 cz5 vss sky130_fd_pr__res_xhigh_po_0p69 l=100
+XRZ6 cz5 cz6 vss sky130_fd_pr__res_xhigh_po_0p69 l=100
+XRZ7 cz6 cz7 vss sky130_fd_pr__res_xhigh_po_0p69 l=100
+XRZ8 cz7 cc3 vss sky130_fd_pr__res_xhigh_po_0p69 l=100
 XSWCN cc3 cal_b aout vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XSWCP cc3 cal aout vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-
-* Estimated wire loads
-CWINP inp vss 5f
-CWTAIL tail vss 5f
-CWITP itp vss 10f
-CWITN itn vss 10f
-CWAOUT aout vss 10f
-CWNB nbias vss 10f
 
 .ends lt_amp

@@ -13,3 +13,4 @@ In calibration the non-inverting gate moves from `vb` to `va`, Cc and the hold s
 | With the DAC working, the calibrated spread of 20 samples at typical (0.94 % sigma over mean) was no better than the raw spread (0.99 %), and single samples moved 30 to 40 mV the wrong way | In calibration `itp` integrates the imbalance of each decision, and with about 2 pF on it the next decision first has to undo the last one. The comparator decided on the sum of the decisions, not the last code | The loop is closed for the first two periods of each decision. The spread fell to 0.60 % (`trim` bench, typical). With one period of closed loop it was 1.04 %, because the loop had not settled when the comparison began. A review then showed that the loop had still not settled after two periods, and `cal` now falls after the read, so the loop closes for four periods between comparisons. The spread is 0.47 % with the present second stage (0.44 % with the two-period version) |
 | Second stage made of four 0.5/10 devices, to take gate capacitance off `itp`, gave a spread of 0.48 %, but the core then failed to start on the 1 ms ramp at typical | After the kick ended, the lighter second stage pulled `vg` up past the working point while the supply still ramped. The core current fell, the bias leg and `nbias` followed it, and the sink could no longer pull `vg` down | Reverted to four copies of the load stack. The mechanism is the same as the one behind the latched-state miss at fast_hot (see `latch_recovery.md`) |
 | `nfet_01v8` 0.42/20 in the core-running detector stopped the `loop` deck at ss with "Pclm is not positive", although the same device ran in another deck | Model bin fault at the edge of the 0.42 um bin | 0.5/20 |
+| Cc of one 50 um square of `cap_mim_m3_1` could not be drawn | The kit's generator draws at most 30 um a side, and LVS compares the units of a capacitor after merging, so the schematic has to use the drawn units too | Four 25 um units in parallel in the schematic and the layout, with the wire loads dropped. The `loop` bench at typical gave 75.46 deg before, 76.02 deg after on the schematic and 76.15 deg on the extracted amplifier (see `layout_lt_amp.md`) |
