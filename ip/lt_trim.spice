@@ -34,10 +34,13 @@ XRF19 rf18 rf19 vss sky130_fd_pr__res_xhigh_po w=0.69 l=740
 XRF20 rf19 vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=740
 
 * Supply limiter
-* Two small devices on vg can pass about three times the reference current, so the DAC turns off
+* Five small devices in series on vg pass a few times the reference current, so the DAC turns off
 * with the core. Without them the DAC alone holds itp low and keeps the core off at low codes.
-XMPL1 pl1 vg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMPL2 pl vg pl1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPL1 pl1 vg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPL2 pl2 vg pl1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPL3 pl3 vg pl2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPL4 pl4 vg pl3 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPL5 pl vg pl4 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * Reference mirror, 2:1
 XMPD1 pc pc pl vdd sky130_fd_pr__pfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58

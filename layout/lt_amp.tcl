@@ -47,6 +47,7 @@ set trackpitch 0.8
 # Columns
 # Each column lists its left and right channel tracks from the devices outwards, and its devices
 # from top to bottom as: name, type, w, l, left net, right net, gate net, gate side, tie side.
+# A track given as a list carries several local nets whose stubs never overlap.
 set columns {
     {
         {vdd vss cc3 va vb} {inp aout cal cal_b}
@@ -82,21 +83,40 @@ set columns {
         }
     }
     {
-        {vdd vg itp aout itn nbias} {cs ml1 mr1 rd32}
+        {vdd itn {ml2 ml4} {mr2 mr4} vg nbias} {{ml1 ml3} {mr1 mr3} itn itp rd32}
         {
-            {MLIM1 p 2 20 vdd cs vg left left}
-            {MC1 p 2 20 aout cs itp left left}
-            {MLIM2 p 2 20 vdd cs vg left left}
-            {MC2 p 2 20 aout cs itp left left}
-            {ML1 p 2 20 vdd ml1 itn left left}
-            {MR1 p 2 20 vdd mr1 itn left left}
-            {MR2 p 2 20 itp mr1 itn left left}
-            {ML2 p 2 20 itn ml1 itn left left}
-            {MC3 p 2 20 aout cs itp left left}
-            {MLIM3 p 2 20 vdd cs vg left left}
-            {MC4 p 2 20 aout cs itp left left}
-            {MLIM4 p 2 20 vdd cs vg left left}
+            {ML1 p 2 8 vdd ml1 itn left left}
+            {MR1 p 2 8 vdd mr1 itn left left}
+            {MR2 p 2 8 mr2 mr1 itn left left}
+            {ML2 p 2 8 ml2 ml1 itn left left}
+            {ML3 p 2 8 ml2 ml3 itn left left}
+            {MR3 p 2 8 mr2 mr3 itn left left}
+            {MR4 p 2 8 mr4 mr3 itn left left}
+            {ML4 p 2 8 ml4 ml3 itn left left}
+            {ML5 p 2 8 ml4 itn itn left left}
+            {MR5 p 2 8 mr4 itp itn left left}
             {MP p 8 2 nbias rd32 vg left left}
+        }
+    }
+    {
+        {vdd vg itp cs aout} {{l1 c1 l2 c2 l3 c3 l4 c4}}
+        {
+            {MLIM1A p 2 8 vdd l1 vg left left}
+            {MLIM1B p 2 8 cs l1 vg left left}
+            {MC1A p 2 8 cs c1 itp left left}
+            {MC1B p 2 8 aout c1 itp left left}
+            {MLIM2A p 2 8 vdd l2 vg left left}
+            {MLIM2B p 2 8 cs l2 vg left left}
+            {MC2A p 2 8 cs c2 itp left left}
+            {MC2B p 2 8 aout c2 itp left left}
+            {MLIM3A p 2 8 vdd l3 vg left left}
+            {MLIM3B p 2 8 cs l3 vg left left}
+            {MC3A p 2 8 cs c3 itp left left}
+            {MC3B p 2 8 aout c3 itp left left}
+            {MLIM4A p 2 8 vdd l4 vg left left}
+            {MLIM4B p 2 8 cs l4 vg left left}
+            {MC4A p 2 8 cs c4 itp left left}
+            {MC4B p 2 8 aout c4 itp left left}
         }
     }
 }
@@ -187,15 +207,19 @@ foreach entry $columns {
 
     # Track positions
     set j 0
-    foreach net $lefttracks {
-        set track($leftchannel,$net) [expr {$cx - $halfwidth - 1.0 - $j * $trackpitch}]
-        lappend channelnets($leftchannel) $net
+    foreach nets $lefttracks {
+        foreach net $nets {
+            set track($leftchannel,$net) [expr {$cx - $halfwidth - 1.0 - $j * $trackpitch}]
+            lappend channelnets($leftchannel) $net
+        }
         incr j
     }
     set j 0
-    foreach net $righttracks {
-        set track($rightchannel,$net) [expr {$cx + $halfwidth + 1.0 + $j * $trackpitch}]
-        lappend channelnets($rightchannel) $net
+    foreach nets $righttracks {
+        foreach net $nets {
+            set track($rightchannel,$net) [expr {$cx + $halfwidth + 1.0 + $j * $trackpitch}]
+            lappend channelnets($rightchannel) $net
+        }
         incr j
     }
     lappend channels $leftchannel $rightchannel
@@ -345,6 +369,13 @@ foreach net {vdd vss va vb vg nbias itp itn cal cal_b aout} {
     port make $index
     incr index
 }
+
+# Name the second-stage source node
+# The benches probe cs, which has no port, so a label on its track keeps the name in the extraction.
+set x $track(L5,cs)
+set y [tcl::mathfunc::max {*}$stubs(L5,cs)]
+box [grid [expr {$x - 0.15}]]um [grid [expr {$y - 0.15}]]um [grid [expr {$x + 0.15}]]um [grid [expr {$y + 0.15}]]um
+label cs c metal2
 
 # Report and write
 select top cell

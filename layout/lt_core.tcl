@@ -158,45 +158,51 @@ via12 $trim_x $vbe_y
 pin vbe metal2 $trim_x $vbe_y
 
 # Mirror rows
-# Rows from the bottom: dummy, P1B, P2B, P3B, P3A, P2A, P1A, dummy. Each row is four 2/20
-# devices in series, with the output on the left and vdd on the right.
+# Rows from the bottom: dummy, P1B, P2B, P3B, P3A, P2A, P1A, dummy. Each row is ten 2/8
+# devices in series, with the output on the left and vdd on the right. Keep L at 8 um or below,
+# because the kit's pfet_01v8 bin above L = 8 drives the inner nodes of a long stack below ground
+# during a fast power-up.
 set mirror_x 70.0
 set mirror_y 88.73
 set row_pitch 3.31
-set device_pitch 21.0
+set device_count 10
+set device_length 8.0
+set half_length [expr {$device_length / 2.0}]
+set device_pitch [expr {$device_length + 1.0}]
 set rows {dummy va vb vref vref vb va dummy}
 set stacks {{} p1b p2b p3b p3a p2a p1a {}}
 proc device_x {d} {
-    global mirror_x device_pitch
-    return [expr {$mirror_x + 10.47 + $d * $device_pitch}]
+    global mirror_x device_pitch half_length
+    return [expr {$mirror_x + $half_length + 0.47 + $d * $device_pitch}]
 }
 proc row_y {r} {
     global mirror_y row_pitch
     return [expr {$mirror_y + $r * $row_pitch}]
 }
+set last [expr {$device_count - 1}]
 for {set r 0} {$r < 8} {incr r} {
-    for {set d 0} {$d < 4} {incr d} {
-        place_device sky130_fd_pr__pfet_01v8 XM${r}_$d [device_x $d] [row_y $r] w 2 l 20 nf 1 guard 0
+    for {set d 0} {$d < $device_count} {incr d} {
+        place_device sky130_fd_pr__pfet_01v8 XM${r}_$d [device_x $d] [row_y $r] w 2 l $device_length nf 1 guard 0
     }
 }
-set left_x [expr {[device_x 0] - 10.145}]
-set right_x [expr {[device_x 3] + 10.145}]
-set bar_x [expr {[device_x 3] + 10.8}]
+set left_x [expr {[device_x 0] - $half_length - 0.145}]
+set right_x [expr {[device_x $last] + $half_length + 0.145}]
+set bar_x [expr {[device_x $last] + $half_length + 0.8}]
 
 # Join the series devices and the gate strips of each row
 # The inner nodes of the live stacks are labelled because the benches probe them.
 for {set r 0} {$r < 8} {incr r} {
     set y [row_y $r]
-    for {set d 0} {$d < 3} {incr d} {
-        set xa [expr {[device_x $d] + 10.03}]
-        set xb [expr {[device_x [expr {$d + 1}]] - 10.03}]
+    for {set d 0} {$d < $last} {incr d} {
+        set xa [expr {[device_x $d] + $half_length + 0.03}]
+        set xb [expr {[device_x [expr {$d + 1}]] - $half_length - 0.03}]
         rect metal1 $xa [expr {$y - 1.0}] $xb [expr {$y + 1.0}]
         rect metal1 [expr {$xa - 0.05}] [expr {$y + 1.205}] [expr {$xb + 0.05}] [expr {$y + 1.435}]
         rect metal1 [expr {$xa - 0.05}] [expr {$y - 1.435}] [expr {$xb + 0.05}] [expr {$y - 1.205}]
         if {[lindex $rows $r] eq "dummy"} {
             rect metal1 [expr {$xa + 0.27}] [expr {$y + 0.9}] [expr {$xb - 0.27}] [expr {$y + 1.3}]
         } else {
-            set node [lindex $stacks $r][expr {3 - $d}]
+            set node [lindex $stacks $r][expr {$last - $d}]
             box [format %.3fum [expr {$xa + 0.2}]] [format %.3fum [expr {$y - 0.2}]] \
                 [format %.3fum [expr {$xb - 0.2}]] [format %.3fum [expr {$y + 0.2}]]
             label $node c metal1
@@ -219,8 +225,8 @@ for {set r 0} {$r < 8} {incr r} {
 }
 
 # Join the gates of the live rows
-set gate_x1 [expr {[device_x 0] - 9.98}]
-set gate_x2 [expr {[device_x 3] + 9.98}]
+set gate_x1 [expr {[device_x 0] - $half_length + 0.02}]
+set gate_x2 [expr {[device_x $last] + $half_length - 0.02}]
 for {set r 1} {$r < 6} {incr r} {
     rect metal1 $gate_x1 [expr {[row_y $r] + 1.205}] $gate_x2 [expr {[row_y [expr {$r + 1}]] - 1.205}]
 }
