@@ -364,21 +364,26 @@ def run(argv):
         return {"tc_ppm": box_tc(*read_tempco(arguments.file))}
 
     tramp = parse_quantity(arguments.tramp)
-    ramp_end = tramp
+    watch_from = 0.0
     if arguments.command == "powerup":
         data = read_wrdata(arguments.file, POWERUP_COLUMNS)
         restart = None if arguments.restart is None else parse_quantity(arguments.restart)
         figures = measure_powerup(data, tramp, parse_quantity(arguments.vdd),
                                   arguments.raw, restart, parse_quantity(arguments.low))
         if restart is not None:
-            ramp_end = restart + tramp
+            watch_from = restart + tramp
     else:
         data = read_wrdata(arguments.file, STARTUP_COLUMNS)
         figures = measure_startup(data, tramp, parse_quantity(arguments.vdd), parse_quantity(arguments.i0))
 
-    # Watch the nodes after the last ramp
+    # Watch the nodes from the start, or after the second ramp of a restart
+    # A falling supply leaves charged nodes above it for a while, which is no fault.
     if arguments.rails:
-        figures["rail_excursion_v"] = rail_excursion(*read_rails(arguments.rails), ramp_end)
+        time, vdd, nodes = read_rails(arguments.rails)
+        if time[-1] < data["time"][-1]:
+            raise MeasurementError(f"{arguments.rails} ends at {time[-1]:.6g} s, before the run ends at "
+                                   f"{data['time'][-1]:.6g} s")
+        figures["rail_excursion_v"] = rail_excursion(time, vdd, nodes, watch_from)
     return figures
 
 

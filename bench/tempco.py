@@ -15,7 +15,6 @@ ROOT = Path(__file__).resolve().parents[1]
 TEMPERATURES = [0, 10, 20, 30, 40, 50, 60, 70]
 GUARD_RATIO = (0.7, 1.4)
 GUARD_VREF = (1.1, 1.35)
-RAMP = 20e-6
 PROBLEM = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|Timestep too small|no such vector|"
                      r"Unable to open|Undefined parameter", re.IGNORECASE | re.MULTILINE)
 
@@ -63,8 +62,9 @@ def simulate(folder, name, parts):
 
 
 def excursion(folder):
-    """Rail excursion of the watched nodes in the run that just ended, after its supply ramp."""
-    return measure.rail_excursion(*measure.read_rails(folder / "rails.txt"), RAMP)
+    """Rail excursion of the watched nodes over the whole of the run that just ended."""
+    time, vdd, nodes = measure.read_rails(folder / "rails.txt")
+    return measure.rail_excursion(time, vdd, nodes, time[0])
 
 
 def printed(log, name):
@@ -93,6 +93,22 @@ def calibrate(folder, settings, netlist):
     return measure.code_from_levels({name: values[-1] for name, values in data.items()}, vdd), excursion(folder)
 
 
+def hold(folder, settings, netlist, temperature, code):
+    """Power up with the code held and the resistor TC restored, and return the settled point."""
+    scaled, _ = restore_tc.restore(netlist, temperature)
+    name = f"point_{temperature}_{code}"
+    (folder / f"cells_{name}.spice").write_text(scaled)
+    log = simulate(folder, name, [f'.include "{settings["header"]}"', f".temp {temperature}",
+                                  f'.include "cells_{name}.spice"', top_level(),
+                                  deck_body(ROOT / "bench/tempco_point.sp", []),
+                                  f".param vdd={settings['vdd']} code={code}"])
+    ratio, vref = printed(log, "icore_ratio"), printed(log, "vref_op_v")
+    if not GUARD_RATIO[0] <= ratio <= GUARD_RATIO[1] or not GUARD_VREF[0] <= vref <= GUARD_VREF[1]:
+        raise TempcoError(f"at {temperature} C and code {code} the core is not at its working point "
+                          f"(drop ratio {ratio:.3g}, vref {vref:.4g} V)")
+    return {"vref": vref, "vin": printed(log, "vin_op_v"), "excursion": excursion(folder)}
+
+
 def main():
     settings = environment()
     if None in settings.values():
@@ -105,20 +121,12 @@ def main():
     print(f"tempco: {settings['corner']} calibrated to code {code:05b}, rail excursion {worst:.3g} V", flush=True)
 
     # Hold the code over temperature
-    body = deck_body(ROOT / "bench/tempco_point.sp", [])
     values = []
     for temperature in TEMPERATURES:
-        scaled, _ = restore_tc.restore(netlist, temperature)
-        (folder / f"cells_{temperature}.spice").write_text(scaled)
-        log = simulate(folder, f"point_{temperature}", [f'.include "{settings["header"]}"', f".temp {temperature}",
-                                                        f'.include "cells_{temperature}.spice"', top_level(), body,
-                                                        f".param vdd={settings['vdd']} code={code}"])
-        ratio, vref = printed(log, "icore_ratio"), printed(log, "vref_op_v")
-        if not GUARD_RATIO[0] <= ratio <= GUARD_RATIO[1] or not GUARD_VREF[0] <= vref <= GUARD_VREF[1]:
-            raise TempcoError(f"at {temperature} C the core is not at its working point (drop ratio {ratio:.3g}, vref {vref:.4g} V)")
-        values.append(vref)
-        worst = max(worst, excursion(folder))
-        print(f"tempco: {temperature} C vref {vref:.6f} V", flush=True)
+        point = hold(folder, settings, netlist, temperature, code)
+        values.append(point["vref"])
+        worst = max(worst, point["excursion"])
+        print(f"tempco: {temperature} C vref {point['vref']:.6f} V", flush=True)
 
     print(f"code = {code}")
     print(f"rail_excursion_v = {worst:.4f}")

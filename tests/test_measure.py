@@ -455,7 +455,14 @@ class TestRails(Folder):
         self.assertNotIn("rail_excursion_v", self.figures(run_cli("powerup", self.path / "powerup.txt",
                                                                   "--tramp", 20e-6, "--vdd", 1.8)))
 
+        # The ramp itself is watched in a power-up
+        dip = [(0, 0), (10e-6, -0.4), (20e-6, 0.9), (1, 0.9)]
+        figures = self.figures(run_cli("powerup", self.path / "powerup.txt", "--tramp", 20e-6, "--vdd", 1.8,
+                                       "--rails", self.write([dip], end=2.5e-3)))
+        self.assertAlmostEqual(figures["rail_excursion_v"], 0.4, delta=1e-6)
+
         # A restart moves the watch to the end of the second ramp
+        rails = self.write([self.CALM, high], end=2.5e-3)
         figures = self.figures(run_cli("powerup", self.path / "powerup.txt", "--tramp", 20e-6, "--vdd", 1.8,
                                        "--restart", "1.1m", "--low", 0.6, "--rails", rails))
         self.assertEqual(figures["rail_excursion_v"], 0.0)
@@ -476,10 +483,15 @@ class TestRails(Folder):
         self.assertFails(run_cli("powerup", self.path / "powerup.txt", *arguments, self.path / "backwards.txt"),
                          "backwards")
 
-        # A file that ends before the ramp does has nothing to watch
+        # A file that ends before the run has not watched all of it
         (self.path / "early.txt").write_text(" 0 0 0\n 10e-6 0.9 0.2\n")
         self.assertFails(run_cli("powerup", self.path / "powerup.txt", *arguments, self.path / "early.txt"),
-                         "outside the run")
+                         "before the run ends")
+
+        # A restart after the end of the watched nodes leaves nothing to watch
+        (self.path / "stops.txt").write_text(" 0 0 0\n 2.5e-3 1.8 0.9\n")
+        self.assertFails(run_cli("powerup", self.path / "powerup.txt", *arguments, self.path / "stops.txt",
+                                 "--restart", "2.49m", "--low", 0.6), "outside the run")
 
 
 class TestTempco(Folder):

@@ -1,0 +1,48 @@
+#!/usr/bin/env python3
+"""Trim step at the amplifier input over temperature, with the resistor TC restored."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+import restore_tc  # noqa: E402
+import tempco  # noqa: E402
+
+TEMPERATURES = [0, 27, 70]
+CODES = (15, 17)
+
+
+def main():
+    settings = tempco.environment()
+    if None in settings.values():
+        raise tempco.TempcoError("run this through signoff, which sets SIGNOFF_DIR, _HEADER, _NETLIST, _VDD, _TEMP and _CORNER")
+    folder = Path(settings["dir"])
+    netlist = Path(settings["netlist"]).read_text()
+
+    # Take the mid-scale step at each temperature
+    # The loop forces vb - va to cancel the whole offset, so two codes apart it moves by two steps.
+    steps = {}
+    worst = 0.0
+    for temperature in TEMPERATURES:
+        low, high = (tempco.hold(folder, settings, netlist, temperature, code) for code in CODES)
+        steps[temperature] = (high["vin"] - low["vin"]) / (CODES[1] - CODES[0])
+        worst = max(worst, low["excursion"], high["excursion"])
+        print(f"trimstep: {temperature} C step {steps[temperature] * 1e3:.4f} mV", flush=True)
+
+    # Compare with the step at 27 C
+    reference = steps[27]
+    if not reference > 0:
+        raise tempco.TempcoError(f"the step at 27 C is {reference * 1e3:.4g} mV, not positive")
+    drift = max(abs(steps[temperature] / reference - 1) for temperature in TEMPERATURES)
+    print(f"step_27_mv = {reference * 1e3:.5f}")
+    print(f"step_drift_pct = {drift * 100:.4f}")
+    print(f"rail_excursion_v = {worst:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (tempco.TempcoError, measure.MeasurementError, restore_tc.RestoreError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
