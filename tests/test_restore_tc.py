@@ -114,6 +114,20 @@ class TestNetlist(unittest.TestCase):
         self.assertIn("w=1 l=0.5", text)
         self.assertIn("echo sky130_fd_pr__res_xhigh_po l=1", text)
 
+    def test_extracted_form(self):
+        # The form that Magic's extraction writes: the fixed-width cell with l alone, after the sub pin
+        text = (ROOT / "tests" / "cases" / "restore_tc" / "extracted.spice").read_text()
+        restored, count = restore_tc.restore(text, 70)
+        self.assertEqual(count, 3)
+        self.assertEqual(lengths(restored), [f"{scaled(100, HOT):.9g}", f"{scaled(100, HOT):.9g}",
+                                             f"{scaled(50, HOT):.9g}"])
+
+        # Leave the transistors, the capacitor and the wiring as they were
+        changed = [old for old, new in zip(text.splitlines(), restored.splitlines()) if old != new]
+        self.assertEqual([line.split()[0] for line in changed], ["X0", "X1", "X3"])
+        self.assertIn("w=2 l=8", restored)
+        self.assertIn("l=25 w=25", restored)
+
     def test_cold_and_nominal(self):
         text, _ = restore_tc.restore(NETLIST, 0)
         self.assertEqual(lengths(text)[0], f"{scaled(462, COLD):.9g}")
