@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typical
 BENCHES := powerup startup repower latch loop line psrr trim tempco logic
 
-.PHONY: all build layout test check signoff main sim $(BENCHES) clean
+.PHONY: all build layout pictures test check signoff main sim $(BENCHES) clean
 
 all: build
 
@@ -24,6 +24,12 @@ build/layout/%.gds: layout/%.tcl
 	test -s $@ || { echo "layout/$*.tcl wrote no $@"; tail -n 20 $(@D)/$*.log; exit 1; }
 
 include rtl/Makefile.inc
+
+# Draw the committed pictures of the blocks
+pictures: $(patsubst build/layout/%.gds,doc/%.png,$(LAYOUTS))
+
+doc/%.png: build/layout/%.gds layout/png.py
+	klayout -zz -r layout/png.py -rd gds=$< -rd png=$@
 
 # Own tests, then the sign-off of every configuration
 test: build

@@ -6,7 +6,7 @@ Two changes were made to the block plan while the first transistor-level cut was
 
 R1 sets the core current and R2 sets the PTAT part of Vref, so Vref depends on the ratio R2/R1 (about 10.4). A 1 % difference in sheet resistance or width between two resistors placed apart moves Vref by about 5.8 mV, more than the whole 1-sigma budget. With R1 in `lt_core` and R2 in `lt_vout`, the two could not be interdigitated, and an extracted `lt_core` would pair a drawn R1 with a schematic R2.
 
-R1 and R2 are now built in `lt_core` from one unit strip of `res_xhigh_po` (w = 0.69 um, l = 100 um, about 315 kOhm). R1 is 4 strips. R2 is 40 strips and one shorter strip (l = 60 um) that centres the temperature coefficient. The lower end of R2 is a new port, `vbe`, which goes to the emitter of Q3. `lt_vout` keeps Q3 alone.
+R1 and R2 are now built in `lt_core` from one unit strip of `res_xhigh_po` (w = 0.69 um, l = 100 um, about 315 kOhm). R1 is 4 strips. R2 is 40 strips and one shorter strip (l = 50 um) that centres the temperature coefficient. The lower end of R2 is a new port, `vbe`, which goes to the emitter of Q3. `lt_vout` keeps Q3 alone.
 
 | Block | Ports before | Ports now |
 |---|---|---|
