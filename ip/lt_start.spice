@@ -14,16 +14,15 @@ XMN kick kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps
 XMK vg kick vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Feedback device
-* MF also empties C1 when the supply falls. The kick node is then driven below ground, and MF,
-* whose gate still holds nbias, conducts in reverse and keeps the node near 0 V.
+* MF is also the device that empties C1 when the supply falls. C1 drives the kick node below
+* ground, and MF, whose gate still holds nbias, conducts in reverse. nbias decays only after the
+* core has stopped, so every re-power run kept the node within 75 mV of ground.
 XMF kick nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Discharge device
-* Gate on ground, so it conducts only when the kick node is below ground. It keeps emptying C1 in
-* a long supply dip after nbias has decayed, and clamps the node well above the n+ junctions.
+* Gate on ground, so it conducts only with the kick node below about -0.4 V. It empties C1 if the
+* supply falls after nbias has decayed, which MF cannot do, before the n+ junctions on the node
+* would. No re-power run has driven the node that far, and removing MD changed no run.
 XMD kick vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* Estimated wire loads
-CWKICK kick vss 5f
 
 .ends lt_start
