@@ -1,6 +1,6 @@
 * Lowtide trim DAC
 
-.subckt lt_trim vdd vss vg va t0 t1 t2 t3 t4 t0_b t1_b t2_b t3_b t4_b itp itn
+.subckt lt_trim vdd vss vg va t0 t1 t2 t3 t4 t0_b t1_b t2_b t3_b t4_b itp itn cal
 
 * Reference follower, 128/0.5
 * Deep weak inversion on purpose. At this current density the source voltage falls by about 4 %
@@ -140,6 +140,13 @@ XMK2 d2 va u2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=
 XMK3 d3 va u3 vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMK4 d4 va u4 vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XMKC itp va uc vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Half-step unit
+* It sinks one unit from itp only while cal is high, so that every comparison is made half a step
+* from the code under test and the search ends within half a step of zero, not up to a whole one.
+XMUH uh nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMKH dh va uh vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSH itp cal dh vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Steering switches
 XS0N itn t0 d0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -36,3 +36,17 @@ The plan made the DAC's reference from a PTAT copy of `vg` and a CTAT leg. A sma
 ## Two benches run as transients
 
 `line` lowers the supply from 1.98 V to 1.62 V at 0.1 V/ms in a transient, and each temperature point of `tempco` is a 500 us power-up with the code held. DC continuation and single operating points fell into the latched state at low supply and at 0 C, and a transient keeps the working point.
+
+## No PMOS longer than 8 um
+
+Every `pfet_01v8` stack that was built from 20 um devices (the core mirror, the amplifier's load, second stage and limit, the trim limiter and the detector copy) is now built from devices of 8 um or less, with the same W/L. The kit's model above L = 8 um drove the inner nodes of those stacks to about −4 V during a fast power-up (`long_pfet_stacks.md`). No port changes.
+
+## A half-step unit during comparisons
+
+A successive approximation on a plain DAC ends one-sided: the calibrated code leaves a residual between zero and one whole step at the amplifier input, and a comparator offset of a few microvolts pushes it past one step. In the schematic runs at typical and slow_cold the residual was 0.350 and 0.371 mV against a step of 0.347 and 0.341 mV.
+
+`lt_trim` now has one more unit, which sinks from `itp` only while `cal` is high, through a switch driven by `cal`. Every comparison is then made half a step away from the code under test, so the successive approximation ends with a residual within half a step on either side. In normal operation the unit is off and takes no current from the amplifier. `lt_trim` gains the port `cal`.
+
+| Block | Ports before | Ports now |
+|---|---|---|
+| `lt_trim` | `vdd vss vg va t0 t1 t2 t3 t4 t0_b t1_b t2_b t3_b t4_b itp itn` | `vdd vss vg va t0 t1 t2 t3 t4 t0_b t1_b t2_b t3_b t4_b itp itn cal` |

@@ -18,6 +18,8 @@ Three additions keep the DAC steady:
 - The mirror copy has a PMOS cascode XMPK with its gate on `pc`. The copy then sees the difference of two source-gate voltages (about 0.19 V) at any supply.
 - Five small PMOS devices in series on `vg` (XMPL1 to XMPL5) feed the reference leg. They pass a few times its current while the core runs and cut the DAC off when the core stops.
 
+One more unit, the half-step unit (XMUH with its cascode XMKH), sinks from `itp` through the switch XSH only while `cal` is high. Every comparison is then made half a step from the code under test, so the successive approximation ends with a residual within half a step on either side of zero instead of anywhere from zero to one whole step. In normal operation the switch is open and the unit takes no current from the amplifier.
+
 The switches are minimum `nfet_01v8` pairs driven by `t<i>` and `t<i>_b` from `lt_ctrl`. Both sides of a pair sit at nearly the same voltage, so an open switch passes no current.
 
 ## Ports
@@ -29,7 +31,8 @@ The switches are minimum `nfet_01v8` pairs driven by `t<i>` and `t<i>_b` from `l
 | `va` | emitter of Q1, amplifier input | follower and cascode gates, 0.17 pF, no DC current |
 | `t0` to `t4`, `t0_b` to `t4_b` | trim drivers in `lt_ctrl` | full-swing logic levels |
 | `itn` | drain of the `va`-side input device | sinks `code` units |
-| `itp` | drain of the other input device | sinks `32 − code` units |
+| `itp` | drain of the other input device | sinks `32 − code` units, and one more while `cal` is high |
+| `cal` | calibration line from the logic | closes the half-step switch XSH |
 
 ## Sizes
 
@@ -42,7 +45,8 @@ The switches are minimum `nfet_01v8` pairs driven by `t<i>` and `t<i>_b` from `l
 | XMPK | `pfet_01v8` 20/0.5 | Wide, so its source-gate voltage is about 0.19 V below the diode's |
 | XMR1 to XMR32, 32 units | `nfet_01v8` 1/3 | 3 µm² gives σ(ΔI/I) of about 6 % in weak inversion, and keeps the gate capacitance on `nref` low |
 | XMK0 to XMK4, XMKC | `nfet_01v8` 2^i × 2/0.5, 2/0.5 | Width in proportion to the bit current, so every unit drain sits at the same voltage |
-| XS0N to XS4P | `nfet_01v8` 0.42/0.5 | Minimum switch, same as the drivers in `lt_ctrl` |
+| XS0N to XS4P, XSH | `nfet_01v8` 0.42/0.5 | Minimum switch, same as the drivers in `lt_ctrl` |
+| XMUH, XMKH | `nfet_01v8` 1/3 and 2/0.5 | The same unit and cascode as the offset unit |
 
 The follower resistor is 14.8 mm of 0.69 µm strip, about 3.6 times the length of R2 in the core. Its length is about 0.32 V divided by the follower current. Within the 15 nA budget the follower could take about 10.5 nA, which would shorten the resistor by a third and needs a follower 1.5 times as wide to keep the temperature slope.
 
@@ -83,3 +87,4 @@ The default tolerances are too loose for this block. With `reltol=1e-3`, `vb −
 | The LSB was 0.37 mV in the first cut, and the cascodes then lowered the unit current by 6 % | The resistor was sized before the cascodes, which lowered the unit drain voltage | Resistor strips of 740 µm, for 0.351 mV at tt 27 C |
 | In the power-up with the logic, the calibration found wrong codes, and `vref` at typical ended 50 mV low on the 20 µs ramp | With 1/20 units and an 8:1 mirror, `nref` carried about 7 pF and was charged by 0.84 nA, so it was still rising 450 µs after the ramp and the DAC carried almost no current during the decisions | Units of 1/3 and a 2:1 mirror into 32 replica units. `nref` settles within 100 µs of the ramp at typical, and the power-up at typical ends at code 10000 on both ramps |
 | The inner node of the 0.5/20 supply limiter fell to −2.5 V during a 20 µs power-up at typical and 0 C | The kit's `pfet_01v8` model above L = 8 µm misbehaves in series stacks (see `long_pfet_stacks.md`) | Five 0.5/8 devices in series |
+| The calibrated residual at the amplifier input reached 0.350 mV at typical and 0.371 mV at slow_cold, more than one step (0.347 and 0.341 mV) | A successive approximation on a plain DAC leaves a residual from zero to one whole step, and a comparator offset of a few microvolts pushes it past one step | The half-step unit on `itp` during comparisons. The same runs end at 0.011 and 0.019 mV, and over 20 mismatch samples at typical the largest residual fell from 0.383 to 0.275 mV and the calibrated spread from 0.39 % to 0.36 % sigma over mean (schematic, `trim` bench) |
