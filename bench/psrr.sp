@@ -36,6 +36,18 @@ bptat ptat 0 v=8.617333e-5*(temper+273.15)*ln(8)
 * Seed the working point
 .nodeset v(xlt.vg)={vdd-1.15} v(xlt.va)=0.64 v(xlt.vb)=0.64 v(vref)=1.22 v(xlt.nbias)=0.5 v(xlt.itn)={vdd-1.1} v(xlt.itp)={vdd-1.1} v(xlt.aout)={vdd-1.15}
 
+* Seed the inner nodes of the mirror stacks
+* Without them the solver found a false state at sf and 0 C, with vref at 0.96 V.
+.nodeset v(xlt.xcore.p1a1)={vdd-0.012} v(xlt.xcore.p1a2)={vdd-0.024} v(xlt.xcore.p1a3)={vdd-0.036} v(xlt.xcore.p1a4)={vdd-0.048} v(xlt.xcore.p1a5)={vdd-0.060} v(xlt.xcore.p1a6)={vdd-0.072}
+.nodeset v(xlt.xcore.p1a7)={vdd-0.084} v(xlt.xcore.p1a8)={vdd-0.096} v(xlt.xcore.p1a9)={vdd-0.108} v(xlt.xcore.p1b1)={vdd-0.012} v(xlt.xcore.p1b2)={vdd-0.024} v(xlt.xcore.p1b3)={vdd-0.036}
+.nodeset v(xlt.xcore.p1b4)={vdd-0.048} v(xlt.xcore.p1b5)={vdd-0.060} v(xlt.xcore.p1b6)={vdd-0.072} v(xlt.xcore.p1b7)={vdd-0.084} v(xlt.xcore.p1b8)={vdd-0.096} v(xlt.xcore.p1b9)={vdd-0.108}
+.nodeset v(xlt.xcore.p2a1)={vdd-0.012} v(xlt.xcore.p2a2)={vdd-0.024} v(xlt.xcore.p2a3)={vdd-0.036} v(xlt.xcore.p2a4)={vdd-0.048} v(xlt.xcore.p2a5)={vdd-0.060} v(xlt.xcore.p2a6)={vdd-0.072}
+.nodeset v(xlt.xcore.p2a7)={vdd-0.084} v(xlt.xcore.p2a8)={vdd-0.096} v(xlt.xcore.p2a9)={vdd-0.108} v(xlt.xcore.p2b1)={vdd-0.012} v(xlt.xcore.p2b2)={vdd-0.024} v(xlt.xcore.p2b3)={vdd-0.036}
+.nodeset v(xlt.xcore.p2b4)={vdd-0.048} v(xlt.xcore.p2b5)={vdd-0.060} v(xlt.xcore.p2b6)={vdd-0.072} v(xlt.xcore.p2b7)={vdd-0.084} v(xlt.xcore.p2b8)={vdd-0.096} v(xlt.xcore.p2b9)={vdd-0.108}
+.nodeset v(xlt.xcore.p3a1)={vdd-0.012} v(xlt.xcore.p3a2)={vdd-0.024} v(xlt.xcore.p3a3)={vdd-0.036} v(xlt.xcore.p3a4)={vdd-0.048} v(xlt.xcore.p3a5)={vdd-0.060} v(xlt.xcore.p3a6)={vdd-0.072}
+.nodeset v(xlt.xcore.p3a7)={vdd-0.084} v(xlt.xcore.p3a8)={vdd-0.096} v(xlt.xcore.p3a9)={vdd-0.108} v(xlt.xcore.p3b1)={vdd-0.012} v(xlt.xcore.p3b2)={vdd-0.024} v(xlt.xcore.p3b3)={vdd-0.036}
+.nodeset v(xlt.xcore.p3b4)={vdd-0.048} v(xlt.xcore.p3b5)={vdd-0.060} v(xlt.xcore.p3b6)={vdd-0.072} v(xlt.xcore.p3b7)={vdd-0.084} v(xlt.xcore.p3b8)={vdd-0.096} v(xlt.xcore.p3b9)={vdd-0.108}
+
 .control
 op
 let icore_ratio = (v(xlt.vb) - v(xlt.xcore.qe)) / v(ptat)

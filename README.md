@@ -55,7 +55,7 @@ Every row comes from `signoff run signoff/lowtide.toml`, which `make test` runs 
 | `lt_core` | `ip/lt_core.spice` | `vdd vss vg va vb vref vbe` |
 | `lt_vout` | `ip/lt_vout.spice` | `vbe vss` |
 | `lt_amp` | `ip/lt_amp.spice` | `vdd vss va vb vg nbias itp itn cal cal_b aout` |
-| `lt_trim` | `ip/lt_trim.spice` | `vdd vss vg va t0 t1 t2 t3 t4 t0_b t1_b t2_b t3_b t4_b itp itn` |
+| `lt_trim` | `ip/lt_trim.spice` | `vdd vss vg va t0 t1 t2 t3 t4 t0_b t1_b t2_b t3_b t4_b itp itn cal` |
 | `lt_start` | `ip/lt_start.spice` | `vdd vss vg nbias` |
 | `lt_ctrl` | `ip/lt_ctrl.spice` | `vdd vss cal trim0 trim1 trim2 trim3 trim4 cal_b t0 t1 t2 t3 t4 t0_b t1_b t2_b t3_b t4_b aout vg nbias cmp core_ok` |
 | `lowtide` | `ip/lowtide.spice` | `vdd vss vdd_start vss_start vref cal trim0 trim1 trim2 trim3 trim4 cmp core_ok` |
@@ -63,7 +63,7 @@ Every row comes from `signoff run signoff/lowtide.toml`, which `make test` runs 
 
 The start-up block has its own supply and ground pins (`vdd_start`, `vss_start`), which you tie to `vdd` and `vss` at the chip level. `vref` is unbuffered, with about 15 MOhm of source resistance, so load it only with a gate and capacitance.
 
-The calibration runs in clock periods of 10 us from a 100 kHz clock. After `rst_n` is released, the logic waits for `core_ok` high on four edges in a row, lets the loop settle for 16 periods, and makes five decisions of 8 periods each, MSB first. In each decision the loop stays closed for the first two periods and `cal` is high for the other six. The loop then closes for 32 periods, and `ready` rises about 0.95 ms after the supply crosses 1.62 V. Any release of `rst_n` calibrates again.
+The calibration runs in clock periods of 10 us from a 100 kHz clock. After `rst_n` is released, the logic waits for `core_ok` high on four edges in a row, lets the loop settle for 16 periods, and makes five decisions of 8 periods each, MSB first. In each decision `cal` is high for periods 2 to 5, and the loop is closed for the other four. While `cal` is high the trim DAC adds half a step to the comparison, so the code found leaves at most about half a step of offset. The loop then closes for 32 periods, and `ready` rises about 0.95 ms after the supply crosses 1.62 V. Any release of `rst_n` calibrates again.
 
 ## Using the project
 
