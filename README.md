@@ -24,29 +24,46 @@ Lowtide is an always-on 1.2 V class bandgap reference for SKY130 that draws abou
 
 ## Results
 
-Every figure below comes from the bench named in its row, run on the schematic (the `ip/` netlists with estimated wire loads and junction areas). No block is drawn yet, so no figure comes from an extraction, and the behavioural model is not built, so none comes from the model. Limits are the specification's.
+Every figure below comes from one `signoff run signoff/lowtide.toml` in a clean clone of commit `c2e7977`, the run that `make test` makes in CI. In every bench `lt_core`, `lt_amp` and `lt_start` are their extracted layouts (Magic, capacitance only), and `lt_vout`, `lt_trim` and `lt_ctrl` are their schematics with estimated wire loads and junction areas. signoff prints such rows as "on the schematic" because not every block is drawn. The behavioural model is not built, so no figure comes from the model. Limits are the specification's, and the project's own rows hold the guards, the residual and the restarts.
 
 | Figure | Limit | Result, worst case | Where | Run |
 |---|---|---|---|---|
-| Settled Vref after power-up and calibration | 1.14 to 1.26 V | 1.2175 to 1.2243 V | every corner, both ramps, both start-up charges | `powerup` |
-| Supply current after ready | at most 400 nA | 310.9 nA | typical, 1.8 V, 27 C | `powerup` |
+| Settled Vref after power-up and calibration | 1.14 to 1.26 V | 1.2197 to 1.2265 V | every corner, both ramps, both start-up charges | `powerup` |
+| Supply current after ready | at most 400 nA | 311.1 nA (418.8 nA at fast_hot, 244.3 nA at slow_cold) | typical, 1.8 V, 27 C | `powerup` |
 | Ready after the supply crosses 1.62 V | at most 2 ms | 0.989 ms | fast_hot, 20 us ramp | `powerup` |
-| Vref at ready against its settled value | at most 0.5 % | 1.6e-7 % | slow_cold | `powerup` |
+| Vref at ready against its settled value | at most 0.5 % | 9.6e-7 % | slow_cold | `powerup` |
 | Start-up circuit current after ready | at most 2 nA | 0.0125 nA | fast_hot | `powerup` |
-| Core start-up after the supply crosses 1.62 V, logic in reset | at most 500 us | 61.9 us | slow_cold, 20 us ramp | `startup` |
-| Loop phase margin, Miller capacitor connected | at least 50 deg | 70.9 deg (79.3 at slow_cold) | fast_hot | `loop` |
-| Vref spread after calibration, sigma over mean of 20 seeds | at most 0.667 % (3 sigma 2 %) | 0.473 % | typical, mismatch | `trim` |
-| Vref spread before calibration | printed only | 0.992 % | typical, mismatch | `trim` |
-| Temperature coefficient after calibration, 0 to 70 C, resistor TC restored | at most 60 ppm/C | 17.96 ppm/C (12.3 at fast_hot) | slow_cold | `tempco` |
-| Temperature coefficient at typical (stretch) | at most 30 ppm/C | 14.85 ppm/C | typical | `tempco` |
-| Vref change over 1.62 to 1.98 V | at most 3 mV | 0.972 mV | fast_hot | `line` |
-| Supply rejection at 1 kHz (stretch) | at least 40 dB | 39.8 dB, missed (47.2 at typical) | slow_cold | `psrr` |
+| Residual input offset after calibration | at most 0.35 mV (one step) | 0.019 mV, code 17 at every corner | slow_cold | `powerup` |
+| Core start-up after the supply crosses 1.62 V, logic in reset | at most 500 us | 80.5 us | slow_cold, 20 us ramp, C1 at half supply | `startup` |
+| Loop phase margin, Miller capacitor connected | at least 50 deg | 73.1 deg (77.0 typical, 80.2 slow_cold) | fast_hot | `loop` |
+| Vref spread after calibration, sigma over mean of 20 seeds | at most 0.667 % (3 sigma 2 %) | 0.354 % | typical, mismatch | `trim` |
+| Vref spread before calibration | printed only | 1.088 % | typical, mismatch | `trim` |
+| Temperature coefficient after calibration, 0 to 70 C, resistor TC restored | at most 60 ppm/C | 20.5 ppm/C (16.0 at fast_hot) | slow_cold | `tempco` |
+| Temperature coefficient at typical (stretch) | at most 30 ppm/C | 17.9 ppm/C | typical | `tempco` |
+| Temperature coefficient over 10 mismatch samples, each calibrated | at most 60 ppm/C | 27.7 ppm/C (11.1 at best) | typical, mismatch | `tempco` |
+| Trim step drift over 0 to 70 C | at most 2 % | 1.13 % | fast_hot | `trimstep` |
+| Vref change over 1.62 to 1.98 V | at most 3 mV | 1.20 mV | slow_cold | `line` |
+| Supply rejection at 1 kHz (stretch) | at least 40 dB | 39.5 dB, missed (45.2 typical, 48.5 fast_hot) | slow_cold | `psrr` |
 | Unknown outputs of the logic after reset | 0 | 0 | Icarus | `logic` |
-| Vref after a dip to 0.6 V for 50 us | 1.14 to 1.26 V | 1.2175 to 1.2243 V | every corner | `repower` |
+| Vref after a dip to 0.6 V for 50 us | 1.14 to 1.26 V | 1.2197 to 1.2265 V | every corner | `repower` |
 | Ready after the supply rises again | at most 2 ms | 0.988 ms | typical | `repower` |
-| Core current and Vref 1 ms after release from `vg` = 0.05 V | 0.7 to 1.4 of VT ln 8 / R1, 1.1 to 1.35 V | 1.035, 1.2175 V | fast_hot | `latch` |
+| Core start-up after a 1 ms fall to 0 V and 200 us low | at most 500 us | 73.2 us | slow_cold | `discharge` |
+| Core current and Vref 1 ms after release from `vg` = 0.05 V | 0.7 to 1.4 of VT ln 8 / R1, 1.1 to 1.35 V | 1.032, 1.2158 V | fast_hot | `latch` |
+| Largest node excursion beyond the rails, every transient | at most 0.3 V | 0.089 V | fast_hot, C1 at half supply | `powerup`, `startup` |
 
-Every row comes from `signoff run signoff/lowtide.toml`, which `make test` runs in CI, on the schematic. The model agreement, the logic bench around the model and the OpenROAD flow of `lt_cal` are not built yet, and their rows stand in `signoff/pending` with the drawn blocks and the remaining planted faults. The guard rows (drop across R1 over VT ln 8 between 0.7 and 1.4, Vref between 1.1 and 1.35 V) hold in every run of `startup`, `loop`, `line` and `psrr`.
+Over fixed-seed mismatch samples at slow_cold and fast_hot (the 20 us ramp with C1 at half supply, five power-ups and ten start-ups a corner), Vref settled at 1.2133 to 1.2378 V, ready came 0.985 to 0.989 ms after the crossing, the residual stayed at or below 0.214 mV, and the core started within 86.0 us. The 20 calibrated codes at typical span 9 to 22. The model agreement, the logic bench around the model and the OpenROAD flow of `lt_cal` are not built yet, and their rows stand in `signoff/pending`. The guard rows (drop across R1 over VT ln 8 between 0.7 and 1.4, Vref between 1.1 and 1.35 V) hold in every run of `startup`, `loop`, `line`, `psrr`, `latch` and `discharge`.
+
+The supply current at fast_hot (418.8 nA) is above 400 nA. The specification binds the supply current at typical only, where it is 311.1 nA.
+
+## Drawn blocks
+
+| Block | Area | Layout | Checked by |
+|---|---|---|---|
+| `lt_core` | 162.6 × 111.9 um, 18,184 um² | `layout/lt_core.tcl`, picture `doc/lt_core.png` | `signoff/lt_core.toml`: DRC, LVS, settled Vref on the extraction, planted layout fault |
+| `lt_amp` | 105.0 × 192.3 um, 20,193 um² | `layout/lt_amp.tcl`, picture `doc/lt_amp.png` | `signoff/lt_amp.toml`: DRC, LVS, phase margin on the extraction |
+| `lt_start` | 25.9 × 38.0 um, 980 um² | `layout/lt_start.tcl`, picture `doc/lt_start.png` | `signoff/lt_start.toml`: DRC, LVS, core start-up on the extraction |
+
+Each script places the kit's generated devices in Magic and wires them. The pnp array of `lt_core` is common-centroid with Q1's two units at its centre and a ring of dummies, the mirror sits in its own n-well with its three legs interleaved and dummy rows at both ends, and R1 and R2 are interdigitated in one array of identical strips with a dummy at each end. Every `signoff run` rebuilds the layouts from the scripts and simulates their extraction. The pictures are made by `make pictures`.
 
 ## Blocks
 
@@ -63,30 +80,31 @@ Every row comes from `signoff run signoff/lowtide.toml`, which `make test` runs 
 
 The start-up block has its own supply and ground pins (`vdd_start`, `vss_start`), which you tie to `vdd` and `vss` at the chip level. `vref` is unbuffered, with about 15 MOhm of source resistance, so load it only with a gate and capacitance.
 
-The calibration runs in clock periods of 10 us from a 100 kHz clock. After `rst_n` is released, the logic waits for `core_ok` high on four edges in a row, lets the loop settle for 16 periods, and makes five decisions of 8 periods each, MSB first. In each decision `cal` is high for periods 2 to 5, and the loop is closed for the other four. While `cal` is high the trim DAC adds half a step to the comparison, so the code found leaves at most about half a step of offset. The loop then closes for 32 periods, and `ready` rises about 0.95 ms after the supply crosses 1.62 V. Any release of `rst_n` calibrates again.
+The calibration runs in clock periods of 10 us from a 100 kHz clock. After `rst_n` is released, the logic waits for `core_ok` high on four edges in a row, lets the loop settle for 16 periods, and makes five decisions of 8 periods each, MSB first. In each decision `cal` is high for periods 2 to 5, and the loop is closed for the other four. While `cal` is high the trim DAC adds half a step to the comparison, so the code found leaves about half a step of offset at most, plus the comparator's own error. The loop then closes for 32 periods, and `ready` rises about 0.95 ms after the supply crosses 1.62 V. Any release of `rst_n` calibrates again.
 
 ## Using the project
 
-The project needs these tools on the machine: ngspice 45 with d_cosim and `vlnggen`, Verilator, Icarus Verilog, Yosys with `read_slang`, the sky130A PDK under `$PDK_ROOT`, Python 3, GNU make, and `signoff`, the team's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failure is on the list in `signoff/pending`.
+The project needs these tools on the machine: ngspice 45 with d_cosim and `vlnggen`, Verilator, Icarus Verilog, Yosys with `read_slang`, Magic, Netgen and KLayout, the sky130A PDK under `$PDK_ROOT`, Python 3, GNU make, and `signoff`, the team's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failure is on the list in `signoff/pending`.
 
 On a fresh machine, these two commands do all the set-up that they need:
 
 | Command | What it does |
 |---|---|
 | `make main` | Builds the d_cosim library and runs the whole-circuit power-up with calibration at the typical corner, for both ramps and both start-up charges, and prints its figures |
-| `make test` | Builds, runs the project's own tests (ending with `N passed, N failed`), then `signoff run` on every configuration in `signoff/` |
+| `make test` | Builds the d_cosim library and the layouts, runs the project's own tests (ending with `N passed, N failed`), then `signoff run` on every configuration in `signoff/` |
 
-`make BENCH CORNER=NAME` runs one bench at one corner through `signoff sim`, for example `make startup CORNER=slow_cold`. The benches are `powerup`, `startup`, `repower`, `latch`, `loop`, `line`, `psrr`, `trim`, `tempco` and `logic`. CI runs `.ci/run`, which installs what it uses and calls `make test` with an empty home folder.
+`make BENCH CORNER=NAME` runs one bench at one corner through `signoff sim`, for example `make startup CORNER=slow_cold`. The benches are `powerup`, `startup`, `repower`, `discharge`, `latch`, `loop`, `line`, `psrr`, `trim`, `trimstep`, `tempco` and `logic`. The corner crossings outside CI run through `signoff sim bench/crossings.toml` (see `doc/notes/crossings.md`). CI runs `.ci/run`, which installs what it uses and calls `make test` with an empty home folder.
 
 ## Files
 
 | Folder | Holds |
 |---|---|
 | `ip/` | One hand-written subcircuit a block, and the top level `lowtide.spice` |
+| `layout/` | One Magic Tcl script a drawn block, and the script that draws their pictures |
 | `rtl/` | `lt_cal.sv`, its d_cosim wrapper and their make rules |
-| `bench/` | ngspice decks, the measurement scripts and the `tempco` and `logic` commands |
+| `bench/` | ngspice decks, the measurement scripts, the `tempco`, `trimstep` and `logic` commands, and the crossings configuration `crossings.toml` |
 | `tests/` | Tests of the measurements and the logic, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `signoff/` | The sign-off configuration, the locked limits and the pending list |
-| `doc/` | Design review table and design notes |
+| `signoff/` | The whole-circuit configuration, one configuration a drawn block, the locked limits and the pending list |
+| `doc/` | Design review table, design notes and the pictures of the drawn blocks |
 
-The resistor `res_xhigh_po` has no temperature coefficient in ngspice. The `tempco` command restores the PDK's stated tc1 and tc2 by scaling every `res_xhigh_po` length in its copy of the netlist, one run a temperature, so its figures include the coefficient and the other benches' do not.
+The resistor `res_xhigh_po` has no temperature coefficient in ngspice. The `tempco` and `trimstep` commands restore the PDK's stated tc1 and tc2 by scaling every `res_xhigh_po` length in its copy of the netlist, one run a temperature, so their figures include the coefficient and the other benches' do not. Every run uses gear integration, set in `[spice]` of each configuration, because the default trapezoidal rule moved the start-up time by 5 us when its tolerance was tightened and once left a re-power run in a false state.

@@ -1,18 +1,14 @@
 # CPU time
 
-The figures below are user CPU seconds of one `signoff sim signoff/lowtide.toml BENCH --corner typical` on the schematic, measured with `/usr/bin/time` on the 8-core machine that runs CI. Every ngspice run uses one thread. About 5 s of each plain ngspice run outside `signoff` is the PDK's `.lib` load, which `signoff` avoids.
+The whole of `.ci/run` was run once in a clean clone of commit `c2e7977`, with an empty home folder, on the 8-core machine that runs CI. Nothing else ran on the machine during it, and the load average stayed near 8, which is the CI run's own ngspice processes. `/usr/bin/time` gave 14 min 15 s of wall time and 98 min 10 s of user CPU time (5890 s), with 69 s of system time. That run built the d_cosim library and the three layouts, ran the project's own tests (265 passed, 0 failed), and ran `signoff run` on the four configurations.
 
-| Bench | Runs at typical | CPU (s) | CPU a run (s) |
-|---|---|---|---|
-| `powerup` | 4 (two ramps, two start-up charges) | 216 | 54 |
-| `trim` | 20 mismatch samples | 854 to 1011 | 43 to 51 |
-| `repower` | 1 | 65 | 65 |
-| `tempco` | 1 (one calibration transient and eight 500 us power-ups) | 68 | 68 |
-| `startup` | 4 | 16 | 4 |
-| `latch` | 1 | 4.2 | 4.2 |
-| `line` | 1 | 5.0 | 5.0 |
-| `loop` | 1 | 2.2 | 2.2 |
-| `psrr` | 1 | 2.7 | 2.7 |
-| `logic` | 1 (Icarus) | 1.5 | 1.5 |
+| Part | Wall time |
+|---|---|
+| Package install, build and own tests | about 1 min |
+| `signoff run signoff/lowtide.toml`, spec (50 rows over three corners and the mismatch samples) | 13 min 3 s |
+| Planted fault `startup_feedback_on_vg` | 12 s |
+| `signoff/lt_amp.toml`, `lt_core.toml` and `lt_start.toml` (DRC, LVS, extraction, one row each, and the layout fault) | under 1 min together |
 
-The `trim` bench runs at typical only. The other benches run at all three corners, so a whole `signoff run` simulates about 12 power-ups, 20 trim samples, 3 re-powers and 3 tempco commands, plus the planted fault, which runs `startup` again at every corner. The whole of `.ci/run` in a clean clone, with the package install, the build, the tests and `signoff run`, took 5 min 53 s of wall time and 39 min 25 s of user CPU time.
+The longest parts of the spec check are the 20 `trim` samples and the 10 `tempco_mismatch` samples (each a calibration transient and eight 500 us power-ups), then the 12 nominal and 10 mismatch power-ups. Every ngspice run uses one thread. About 5 s of each plain ngspice run outside `signoff` is the PDK's `.lib` load, which `signoff` avoids.
+
+An earlier measurement of the first circuit gave 5 min 53 s and 39 min of CPU, and a clean clone of the same circuit later took 13 min 24 s and 94 min. The figures above are for the present circuit, which has more runs (mismatch rows, the trim step, the restart after a slow fall) and more transistors in the mirror stacks.

@@ -18,7 +18,7 @@ Three additions keep the DAC steady:
 - The mirror copy has a PMOS cascode XMPK with its gate on `pc`. The copy then sees the difference of two source-gate voltages (about 0.19 V) at any supply.
 - Five small PMOS devices in series on `vg` (XMPL1 to XMPL5) feed the reference leg. They pass a few times its current while the core runs and cut the DAC off when the core stops.
 
-One more unit, the half-step unit (XMUH with its cascode XMKH), sinks from `itp` through the switch XSH only while `cal` is high. Every comparison is then made half a step from the code under test, so the successive approximation ends with a residual within half a step on either side of zero instead of anywhere from zero to one whole step. In normal operation the switch is open and the unit takes no current from the amplifier.
+One more unit, the half-step unit (XMUH with its cascode XMKH), sinks from `itp` through the switch XSH only while `cal` is high. Every comparison is then made half a step from the code under test, so the successive approximation ends with a residual within half a step on either side of zero instead of anywhere from zero to one whole step. In normal operation the switch is open and the unit takes no current from the amplifier. The side matters. A first version instead took the offset unit off `itp` during comparisons, which moved every comparison half a step the other way and ended at 0.352 to 0.376 mV at the three corners, more than one step.
 
 The switches are minimum `nfet_01v8` pairs driven by `t<i>` and `t<i>_b` from `lt_ctrl`. Both sides of a pair sit at nearly the same voltage, so an open switch passes no current.
 
