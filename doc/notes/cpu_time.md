@@ -4,10 +4,9 @@ The whole of `.ci/run` was run once in a clean clone of commit `c2e7977`, with a
 
 | Part | Wall time |
 |---|---|
-| Package install, build and own tests | about 1 min |
 | `signoff run signoff/lowtide.toml`, spec (50 rows over three corners and the mismatch samples) | 13 min 3 s |
 | Planted fault `startup_feedback_on_vg` | 12 s |
-| `signoff/lt_amp.toml`, `lt_core.toml` and `lt_start.toml` (DRC, LVS, extraction, one row each, and the layout fault) | under 1 min together |
+| The rest: package install, build, own tests, and `signoff/lt_amp.toml`, `lt_core.toml` and `lt_start.toml` (DRC, LVS, extraction, one row each, and the layout fault) | about 1 min in all |
 
 The longest parts of the spec check are the 20 `trim` samples and the 10 `tempco_mismatch` samples (each a calibration transient and eight 500 us power-ups), then the 12 nominal and 10 mismatch power-ups. Every ngspice run uses one thread. About 5 s of each plain ngspice run outside `signoff` is the PDK's `.lib` load, which `signoff` avoids.
 
