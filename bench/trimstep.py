@@ -13,6 +13,16 @@ TEMPERATURES = [0, 27, 70]
 CODES = (15, 17)
 
 
+def largest_drift(steps):
+    """Largest relative change of the step against the one at 27 C, as a fraction."""
+    reference = steps.get(27)
+    if reference is None or not reference > 0:
+        raise tempco.TempcoError(f"the step at 27 C is {reference!r}, not a positive number of volts")
+    if len(steps) < 3 or min(steps) > 0 or max(steps) < 70:
+        raise tempco.TempcoError(f"the steps cover {sorted(steps)} C, not 0, 27 and 70 C")
+    return max(abs(step / reference - 1) for step in steps.values())
+
+
 def main():
     settings = tempco.environment()
     if None in settings.values():
@@ -31,11 +41,8 @@ def main():
         print(f"trimstep: {temperature} C step {steps[temperature] * 1e3:.4f} mV", flush=True)
 
     # Compare with the step at 27 C
-    reference = steps[27]
-    if not reference > 0:
-        raise tempco.TempcoError(f"the step at 27 C is {reference * 1e3:.4g} mV, not positive")
-    drift = max(abs(steps[temperature] / reference - 1) for temperature in TEMPERATURES)
-    print(f"step_27_mv = {reference * 1e3:.5f}")
+    drift = largest_drift(steps)
+    print(f"step_27_mv = {steps[27] * 1e3:.5f}")
     print(f"step_drift_pct = {drift * 100:.4f}")
     print(f"rail_excursion_v = {worst:.4f}")
 

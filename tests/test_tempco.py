@@ -9,6 +9,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "bench"))
 import measure  # noqa: E402
+import tempco  # noqa: E402
+import trimstep  # noqa: E402
 
 
 def levels(bits, vdd=1.8, high=None):
@@ -37,6 +39,33 @@ class CodeReadout(unittest.TestCase):
         print("tempco: the command must fail without the sign-off environment")
         environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
         done = subprocess.run([sys.executable, str(ROOT / "bench/tempco.py")], capture_output=True, text=True,
+                              env=environment, timeout=60)
+        self.assertNotEqual(done.returncode, 0)
+        self.assertIn("error:", done.stderr)
+        self.assertEqual(done.stdout.strip(), "")
+
+
+class StepDrift(unittest.TestCase):
+    def test_known_answer(self):
+        print("trimstep: drift against the step at 27 C")
+        self.assertAlmostEqual(trimstep.largest_drift({0: 0.357e-3, 27: 0.350e-3, 70: 0.343e-3}), 0.02, places=9)
+
+        # The larger change wins whichever side it is on
+        self.assertAlmostEqual(trimstep.largest_drift({0: 0.364e-3, 27: 0.350e-3, 70: 0.343e-3}), 0.04, places=9)
+        self.assertAlmostEqual(trimstep.largest_drift({0: 0.357e-3, 27: 0.350e-3, 70: 0.336e-3}), 0.04, places=9)
+
+    def test_bad_steps_fail(self):
+        print("trimstep: a missing or wrong-signed step must fail")
+        for steps in ({0: 0.35e-3, 70: 0.35e-3}, {0: 0.35e-3, 27: -0.35e-3, 70: 0.35e-3},
+                      {0: 0.35e-3, 27: 0.0, 70: 0.35e-3}, {10: 0.35e-3, 27: 0.35e-3, 70: 0.35e-3},
+                      {0: 0.35e-3, 27: 0.35e-3}):
+            with self.assertRaises(tempco.TempcoError):
+                trimstep.largest_drift(steps)
+
+    def test_outside_signoff_fails(self):
+        print("trimstep: the command must fail without the sign-off environment")
+        environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+        done = subprocess.run([sys.executable, str(ROOT / "bench/trimstep.py")], capture_output=True, text=True,
                               env=environment, timeout=60)
         self.assertNotEqual(done.returncode, 0)
         self.assertIn("error:", done.stderr)
