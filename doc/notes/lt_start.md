@@ -130,4 +130,4 @@ The MIM model has no leakage, so the start-up current above holds only the MOS l
 | 2.1 pF with a 1:8 mirror deepened the overshoot at ff after a 20 µs ramp (1.03 V, core down to 2 nA) | A larger kick drives the loop further into saturation | C1 reduced to 1.17 pF |
 | A gate-grounded `nfet_01v8` 4/0.5 clamp on the kick node as a separate discharge device changed the start time by 0.1 µs or less with C1 at half supply | MF and the junctions already clamp the node near ground | Left out |
 | MD (1/1, gate on `vss`) sat in the netlist as the discharge device, but no run showed it conducting, and startup and re-power passed without it | MF empties C1 whenever `nbias` holds, and `nbias` outlasts every fall | Re-power swept with and without MD (see the re-power results). MF is named as the device that empties C1, and MD is kept as the technique's discharge device for a fall after `nbias` has decayed |
-| A run with a 1 ms fall to 0 V, 200 µs low, at slow_cold settled after the restart with `vg` at 2.46 V, 0.8 V above a supply of 1.651 V, and 3 mA flowing back into the supply through the Miller capacitor | Trapezoidal integration, the default, left a non-physical state with DC current through capacitors | Gear integration restarts the same run in 59 µs. `bench/discharge.sp` uses it |
+| A run with a 1 ms fall to 0 V, 200 µs low, at slow_cold settled after the restart with `vg` at 2.46 V, 0.8 V above a supply of 1.651 V, and 3 mA flowing back into the supply through the Miller capacitor | Trapezoidal integration, the default, left a non-physical state with DC current through capacitors | Gear integration restarts the same run in 59 µs. Every configuration now sets it in `[spice]`, for every run |
