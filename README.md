@@ -24,7 +24,7 @@ Lowtide is an always-on 1.2 V class bandgap reference for SKY130 that draws abou
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/lowtide.toml` in a clean clone of commit `c2e7977`, the run that `make test` makes in CI. In every bench `lt_core`, `lt_amp` and `lt_start` are their extracted layouts (Magic, capacitance only), and `lt_vout`, `lt_trim` and `lt_ctrl` are their schematics with estimated wire loads and junction areas. signoff prints such rows as "on the schematic" because not every block is drawn. The behavioural model is not built, so no figure comes from the model. Limits are the specification's, and the project's own rows hold the guards, the residual and the restarts.
+Every figure below comes from `signoff run signoff/lowtide.toml` in clean clones of commits `c2e7977` and `447bb7f`, the run that `make test` makes in CI, which gave the same figures. In every bench `lt_core`, `lt_amp` and `lt_start` are their extracted layouts (Magic, capacitance only), and `lt_vout`, `lt_trim` and `lt_ctrl` are their schematics with estimated wire loads and junction areas. signoff prints such rows as "on the schematic" because not every block is drawn. The behavioural model is not built, so no figure comes from the model. Limits are the specification's, and the project's own rows hold the guards, the residual and the restarts.
 
 | Figure | Limit | Result, worst case | Where | Run |
 |---|---|---|---|---|

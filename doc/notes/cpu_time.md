@@ -10,4 +10,6 @@ The whole of `.ci/run` was run once in a clean clone of commit `c2e7977`, with a
 
 The longest parts of the spec check are the 20 `trim` samples and the 10 `tempco_mismatch` samples (each a calibration transient and eight 500 us power-ups), then the 12 nominal and 10 mismatch power-ups. Every ngspice run uses one thread. About 5 s of each plain ngspice run outside `signoff` is the PDK's `.lib` load, which `signoff` avoids.
 
+A second clean clone, of commit `447bb7f` (documents, a test and a refactor of the `trimstep` command later), took 15 min 0 s of wall time and 102 min 3 s of user CPU time (6123 s), with the spec check at 13 min 36 s, on the same idle machine.
+
 An earlier measurement of the first circuit gave 5 min 53 s and 39 min of CPU, and a clean clone of the same circuit later took 13 min 24 s and 94 min. The figures above are for the present circuit, which has more runs (mismatch rows, the trim step, the restart after a slow fall) and more transistors in the mirror stacks.
