@@ -24,7 +24,10 @@ class TempcoError(Exception):
 
 
 def environment():
-    return {name: os.environ.get(f"SIGNOFF_{name.upper()}") for name in ("dir", "header", "netlist", "vdd", "temp", "corner")}
+    settings = {name: os.environ.get(f"SIGNOFF_{name.upper()}") for name in ("dir", "header", "netlist", "vdd", "temp", "corner")}
+    if None in settings.values():
+        raise TempcoError("run this through signoff, which sets SIGNOFF_DIR, _HEADER, _NETLIST, _VDD, _TEMP and _CORNER")
+    return settings
 
 
 def top_level():
@@ -111,8 +114,6 @@ def hold(folder, settings, netlist, temperature, code):
 
 def main():
     settings = environment()
-    if None in settings.values():
-        raise TempcoError("run this through signoff, which sets SIGNOFF_DIR, _HEADER, _NETLIST, _VDD, _TEMP and _CORNER")
     folder = Path(settings["dir"])
     netlist = Path(settings["netlist"]).read_text()
 

@@ -25,8 +25,6 @@ def largest_drift(steps):
 
 def main():
     settings = tempco.environment()
-    if None in settings.values():
-        raise tempco.TempcoError("run this through signoff, which sets SIGNOFF_DIR, _HEADER, _NETLIST, _VDD, _TEMP and _CORNER")
     folder = Path(settings["dir"])
     netlist = Path(settings["netlist"]).read_text()
 

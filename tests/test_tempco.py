@@ -18,6 +18,16 @@ def levels(bits, vdd=1.8, high=None):
     return {f"trim{4 - index}": high if bit == "1" else 0.0 for index, bit in enumerate(bits)}
 
 
+def assert_refused_outside_signoff(test, script):
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    done = subprocess.run([sys.executable, str(ROOT / script)], capture_output=True, text=True,
+                          env=environment, timeout=60)
+    test.assertNotEqual(done.returncode, 0)
+    test.assertIn("error:", done.stderr)
+    test.assertIn("run this through signoff", done.stderr)
+    test.assertEqual(done.stdout.strip(), "")
+
+
 class CodeReadout(unittest.TestCase):
     def test_known_codes(self):
         print("measure: codes read MSB first from trim4")
@@ -37,12 +47,7 @@ class CodeReadout(unittest.TestCase):
 
     def test_outside_signoff_fails(self):
         print("tempco: the command must fail without the sign-off environment")
-        environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-        done = subprocess.run([sys.executable, str(ROOT / "bench/tempco.py")], capture_output=True, text=True,
-                              env=environment, timeout=60)
-        self.assertNotEqual(done.returncode, 0)
-        self.assertIn("error:", done.stderr)
-        self.assertEqual(done.stdout.strip(), "")
+        assert_refused_outside_signoff(self, "bench/tempco.py")
 
 
 class StepDrift(unittest.TestCase):
@@ -64,12 +69,7 @@ class StepDrift(unittest.TestCase):
 
     def test_outside_signoff_fails(self):
         print("trimstep: the command must fail without the sign-off environment")
-        environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-        done = subprocess.run([sys.executable, str(ROOT / "bench/trimstep.py")], capture_output=True, text=True,
-                              env=environment, timeout=60)
-        self.assertNotEqual(done.returncode, 0)
-        self.assertIn("error:", done.stderr)
-        self.assertEqual(done.stdout.strip(), "")
+        assert_refused_outside_signoff(self, "bench/trimstep.py")
 
 
 if __name__ == "__main__":
