@@ -3,7 +3,7 @@
 CONFIG := signoff/lowtide.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typical
-BENCHES := powerup startup repower discharge latch loop line psrr trim trimstep tempco logic
+BENCHES := powerup startup repower discharge latch loop line psrr trim trimstep tempco logic model
 
 .PHONY: all build layout pictures test check signoff main sim $(BENCHES) clean
 
@@ -24,6 +24,8 @@ build/layout/%.gds: layout/%.tcl
 	test -s $@ || { echo "layout/$*.tcl wrote no $@"; tail -n 20 $(@D)/$*.log; exit 1; }
 
 include rtl/Makefile.inc
+include flow/Makefile.inc
+include model/Makefile.inc
 
 # Draw the committed pictures of the blocks
 pictures: $(patsubst build/layout/%.gds,doc/%.png,$(LAYOUTS))

@@ -96,15 +96,19 @@ def calibrate(folder, settings, netlist):
     return measure.code_from_levels({name: values[-1] for name, values in data.items()}, vdd), excursion(folder)
 
 
-def hold(folder, settings, netlist, temperature, code):
+def hold(folder, settings, netlist, temperature, code, vdd=None):
     """Power up with the code held and the resistor TC restored, and return the settled point."""
     scaled, _ = restore_tc.restore(netlist, temperature)
     name = f"point_{temperature}_{code}"
+    if vdd is None:
+        vdd = settings["vdd"]
+    else:
+        name += f"_{vdd:g}v"
     (folder / f"cells_{name}.spice").write_text(scaled)
     log = simulate(folder, name, [f'.include "{settings["header"]}"', f".temp {temperature}",
                                   f'.include "cells_{name}.spice"', top_level(),
                                   deck_body(ROOT / "bench/tempco_point.sp", []),
-                                  f".param vdd={settings['vdd']} code={code}"])
+                                  f".param vdd={vdd} code={code}"])
     ratio, vref = printed(log, "icore_ratio"), printed(log, "vref_op_v")
     if not GUARD_RATIO[0] <= ratio <= GUARD_RATIO[1] or not GUARD_VREF[0] <= vref <= GUARD_VREF[1]:
         raise TempcoError(f"at {temperature} C and code {code} the core is not at its working point "

@@ -3,7 +3,7 @@
 LT_CAL_SOURCES := rtl/lt_cal_cosim.sv rtl/lt_cal.sv
 LT_CAL_WORK := build/cosim/lt_cal.work
 LT_CAL_TEST_DIR := build/tests/rtl
-LT_CAL_TESTS := lt_cal_tb lt_cal_reset_tb
+LT_CAL_TESTS := lt_cal_tb lt_cal_reset_tb lowtide_tb
 
 .PHONY: cosim test-rtl
 
@@ -24,6 +24,10 @@ build/cosim/lt_cal.so: $(LT_CAL_SOURCES)
 
 # Compile the testbenches
 $(LT_CAL_TEST_DIR)/%.vvp: tests/rtl/%.sv rtl/lt_cal.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -Wall -Wno-timescale -o $@ $^
+
+$(LT_CAL_TEST_DIR)/lowtide_tb.vvp: tests/rtl/lowtide_tb.sv model/lowtide.sv rtl/lt_cal.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall -Wno-timescale -o $@ $^
 
