@@ -26,6 +26,7 @@ build/layout/%.gds: layout/%.tcl
 include rtl/Makefile.inc
 include flow/Makefile.inc
 include model/Makefile.inc
+include doc/Makefile.inc
 
 # Draw the committed pictures of the blocks
 pictures: $(patsubst build/layout/%.gds,doc/%.png,$(LAYOUTS))

@@ -42,7 +42,7 @@ bptat ptat 0 v=8.617333e-5*(temper+273.15)*ln(8)
 .tran 1u 4.3m 0 10u
 
 .control
-save vref ptat xlt.vb xlt.xcore.qe
+save vdd vref ptat xlt.vb xlt.xcore.qe
 run
 let ratio = (v(xlt.vb) - v(xlt.xcore.qe)) / v(ptat)
 meas tran vref_max_v max v(vref) from=0.4m to=4.3m
@@ -51,6 +51,10 @@ meas tran icore_ratio_max max ratio from=0.4m to=4.3m
 meas tran icore_ratio_min min ratio from=0.4m to=4.3m
 let dvref_mv = (vref_max_v - vref_min_v) * 1000
 print dvref_mv
+
+* Write the sweep for the datasheet
+set wr_singlescale
+wrdata line.txt v(vdd) v(vref)
 .endc
 
 .end

@@ -99,7 +99,7 @@ def trim_reach(parameters):
 
 def transistor_run(folder, settings, netlist):
     """Power up with the logic and the resistor TC restored, and return the power-up figures."""
-    scaled, count = restore_tc.restore(netlist, float(settings["temp"]))
+    scaled, count = restore_tc.restore(netlist, float(settings["temp"]), settings["sheet"])
     if count == 0:
         raise ModelError("the netlist holds no res_xhigh_po")
     (folder / "cells_powerup.spice").write_text(scaled)
@@ -115,7 +115,7 @@ def transistor_run(folder, settings, netlist):
 
 def startup_run(folder, settings, netlist):
     """Core start-up time after the supply crosses 1.62 V, logic held in reset, resistor TC restored."""
-    scaled, _ = restore_tc.restore(netlist, float(settings["temp"]))
+    scaled, _ = restore_tc.restore(netlist, float(settings["temp"]), settings["sheet"])
     (folder / "cells_startup.spice").write_text(scaled)
     tempco.simulate(folder, "startup", [f'.include "{settings["header"]}"', '.include "cells_startup.spice"',
                                         tempco.top_level(), tempco.deck_body(ROOT / "bench/startup.sp", []),

@@ -4,10 +4,14 @@
 import argparse
 import re
 import sys
+from pathlib import Path
 
-TC1 = -2.47e-3
+# Body TC of the kit's combined models: tc1 moves with the corner's sheet resistance
+TC1_BASE = -1.47e-3
+TC1_SHEET = -5e-7
 TC2 = 2.7e-6
 TNOM = 25.0
+SHEET_TYPICAL = 2000.0
 LENGTH_OFFSET = 0.0592
 
 # The kit's fixed-width cells pass l straight to the base model, so they are scaled too.
@@ -17,15 +21,40 @@ NUMBER = re.compile(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt]
 SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
           "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 COMMENT = re.compile(r"\s*(;|\$\s|\$$|//).*")
+CORNER_FACTOR = re.compile(r"(?im)^\s*\.param\s+corner_factor\s*=\s*([-+\d.e]+)\s*$")
+RES_PARAMETERS = re.compile(r"(?im)^\s*\.include\s+\"?(\S*parameters_res_\w+\.spice)\"?\s*$")
+SHEET = re.compile(r"sw_sky130_fd_pr__res_xhigh_po_rs\s*=\s*\{\s*([-+\d.e]+)\s*\+\s*corner_factor\s*\*\s*([-+\d.e]+)\s*\}",
+                   re.IGNORECASE)
 
 
 class RestoreError(Exception):
     pass
 
 
-def body_factor(temp):
+def tc1(sheet):
+    return TC1_BASE + TC1_SHEET * sheet
+
+
+def body_factor(temp, sheet=SHEET_TYPICAL):
     delta = temp - TNOM
-    return 1 + TC1 * delta + TC2 * delta * delta
+    return 1 + tc1(sheet) * delta + TC2 * delta * delta
+
+
+def sheet_resistance(header_path):
+    """Sheet resistance of res_xhigh_po at the corner of a sign-off header, in ohms a square."""
+    header_path = Path(header_path)
+    header = header_path.read_text()
+    factor = CORNER_FACTOR.findall(header)
+    includes = RES_PARAMETERS.findall(header)
+    if len(factor) != 1 or len(includes) != 1:
+        raise RestoreError(f"{header_path} sets corner_factor {len(factor)} times and includes "
+                           f"{len(includes)} resistor parameter files, not one of each")
+    parameters = header_path.parent / includes[0]
+    found = SHEET.findall(parameters.read_text())
+    if len(found) != 1:
+        raise RestoreError(f"{parameters} gives the res_xhigh_po sheet resistance {len(found)} times, not once")
+    base, step = (float(value) for value in found[0])
+    return base + float(factor[0]) * step
 
 
 def scale_length(text, factor):
@@ -72,9 +101,9 @@ def _statements(lines):
         yield group
 
 
-def restore(text, temp):
-    """Return (netlist, instances scaled) for the temperature `temp` in C."""
-    factor = body_factor(temp)
+def restore(text, temp, sheet=SHEET_TYPICAL):
+    """Return (netlist, instances scaled) for the temperature `temp` in C and a sheet resistance."""
+    factor = body_factor(temp, sheet)
     lines = text.splitlines(keepends=True)
     count = 0
     in_control = False
@@ -113,17 +142,18 @@ def restore(text, temp):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="restore_tc.py",
                                      description="Scale every res_xhigh_po length so that ngspice sees the "
-                                     "kit's body TC (tc1 = -2.47e-3, tc2 = 2.7e-6 about 25 C).")
+                                     "kit's body TC (tc1 = -1.47e-3 - 5e-7 Rs, tc2 = 2.7e-6 about 25 C).")
     parser.add_argument("input", help="netlist to read")
     parser.add_argument("output", help="netlist to write")
     parser.add_argument("temp", type=float, help="temperature, C")
+    parser.add_argument("--sheet", type=float, default=SHEET_TYPICAL, help="sheet resistance Rs, ohms a square")
     parser.add_argument("--allow-none", action="store_true", help="pass a netlist without res_xhigh_po")
     arguments = parser.parse_args(sys.argv[1:] if argv is None else argv)
 
     try:
         with open(arguments.input) as stream:
             text = stream.read()
-        netlist, count = restore(text, arguments.temp)
+        netlist, count = restore(text, arguments.temp, arguments.sheet)
         if count == 0 and not arguments.allow_none:
             raise RestoreError(f"{arguments.input} has no res_xhigh_po instance")
         with open(arguments.output, "w") as stream:
@@ -136,7 +166,7 @@ def main(argv=None):
         return 1
 
     print(f"restore_tc: scaled {count} res_xhigh_po instances for {arguments.temp:g} C "
-          f"(body factor {body_factor(arguments.temp):.6f})")
+          f"(body factor {body_factor(arguments.temp, arguments.sheet):.6f})")
     return 0
 
 

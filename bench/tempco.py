@@ -27,6 +27,7 @@ def environment():
     settings = {name: os.environ.get(f"SIGNOFF_{name.upper()}") for name in ("dir", "header", "netlist", "vdd", "temp", "corner")}
     if None in settings.values():
         raise TempcoError("run this through signoff, which sets SIGNOFF_DIR, _HEADER, _NETLIST, _VDD, _TEMP and _CORNER")
+    settings["sheet"] = restore_tc.sheet_resistance(settings["header"])
     return settings
 
 
@@ -79,7 +80,7 @@ def printed(log, name):
 
 def calibrate(folder, settings, netlist):
     """Run the power-up with the logic at the corner and return the code that it holds after ready."""
-    scaled, count = restore_tc.restore(netlist, float(settings["temp"]))
+    scaled, count = restore_tc.restore(netlist, float(settings["temp"]), settings["sheet"])
     if count == 0:
         raise TempcoError("the netlist holds no res_xhigh_po")
     (folder / "cells_cal.spice").write_text(scaled)
@@ -98,7 +99,7 @@ def calibrate(folder, settings, netlist):
 
 def hold(folder, settings, netlist, temperature, code, vdd=None):
     """Power up with the code held and the resistor TC restored, and return the settled point."""
-    scaled, _ = restore_tc.restore(netlist, temperature)
+    scaled, _ = restore_tc.restore(netlist, temperature, settings["sheet"])
     name = f"point_{temperature}_{code}"
     if vdd is None:
         vdd = settings["vdd"]

@@ -49,6 +49,18 @@ class TestFactor(unittest.TestCase):
         self.assertAlmostEqual(restore_tc.body_factor(70), HOT, places=9)
         self.assertAlmostEqual(restore_tc.body_factor(-40), 1 + 2.47e-3 * 65 + 2.7e-6 * 65 ** 2, places=9)
 
+    def test_sheet_moves_tc1(self):
+        self.assertAlmostEqual(restore_tc.tc1(2000), -2.47e-3, places=12)
+        self.assertAlmostEqual(restore_tc.tc1(2300), -2.62e-3, places=12)
+        self.assertAlmostEqual(restore_tc.tc1(1700), -2.32e-3, places=12)
+        self.assertAlmostEqual(restore_tc.body_factor(70, 1700), 1 - 2.32e-3 * 45 + 2.7e-6 * 45 ** 2, places=9)
+
+    def test_sheet_from_header(self):
+        cases = ROOT / "tests" / "cases" / "restore_tc"
+        self.assertAlmostEqual(restore_tc.sheet_resistance(cases / "header_high.spice"), 2300.0, places=9)
+        with self.assertRaises(restore_tc.RestoreError):
+            restore_tc.sheet_resistance(cases / "header_two_corners.spice")
+
     def test_length_forms(self):
         cases = {
             "462": f"{scaled(462, HOT):.9g}",

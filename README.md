@@ -24,7 +24,7 @@ Lowtide is an always-on 1.2 V class bandgap reference for SKY130 that draws abou
 
 ## Results
 
-Every figure below comes from `signoff run signoff/lowtide.toml` in clean clones of commits `c2e7977` and `447bb7f`, the run that `make test` makes in CI, which gave the same figures. In every bench `lt_core`, `lt_amp` and `lt_start` are their extracted layouts (Magic, capacitance only), and `lt_vout`, `lt_trim` and `lt_ctrl` are their schematics with estimated wire loads and junction areas. signoff prints such rows as "on the schematic" because not every block is drawn. The behavioural model is not built, so no figure comes from the model. Limits are the specification's, and the project's own rows hold the guards, the residual and the restarts.
+Every figure below comes from `signoff run signoff/lowtide.toml` in a clean clone, the run that `make test` makes in CI (RUNREF). In every bench `lt_core`, `lt_amp` and `lt_start` are their extracted layouts (Magic, capacitance only), and `lt_vout`, `lt_trim` and `lt_ctrl` are their schematics with estimated wire loads and junction areas. signoff prints such rows as "on the schematic" because not every block is drawn. Limits are the specification's, and the project's own rows hold the guards, the residual, the restarts and the model's trim reach. The datasheet, `doc/datasheet.md`, holds the same table with the source of each figure, the noise estimates and the plots.
 
 | Figure | Limit | Result, worst case | Where | Run |
 |---|---|---|---|---|
@@ -38,22 +38,36 @@ Every figure below comes from `signoff run signoff/lowtide.toml` in clean clones
 | Loop phase margin, Miller capacitor connected | at least 50 deg | 73.1 deg (77.0 typical, 80.2 slow_cold) | fast_hot | `loop` |
 | Vref spread after calibration, sigma over mean of 20 seeds | at most 0.667 % (3 sigma 2 %) | 0.354 % | typical, mismatch | `trim` |
 | Vref spread before calibration | printed only | 1.088 % | typical, mismatch | `trim` |
-| Temperature coefficient after calibration, 0 to 70 C, resistor TC restored | at most 60 ppm/C | 20.5 ppm/C (16.0 at fast_hot) | slow_cold | `tempco` |
+| Temperature coefficient after calibration, 0 to 70 C, resistor TC restored | at most 60 ppm/C | 18.3 ppm/C (17.8 at slow_cold) | fast_hot | `tempco` |
 | Temperature coefficient at typical (stretch) | at most 30 ppm/C | 17.9 ppm/C | typical | `tempco` |
 | Temperature coefficient over 10 mismatch samples, each calibrated | at most 60 ppm/C | 27.7 ppm/C (11.1 at best) | typical, mismatch | `tempco` |
-| Trim step drift over 0 to 70 C | at most 2 % | 1.13 % | fast_hot | `trimstep` |
+| Trim step drift over 0 to 70 C | at most 2 % | 1.09 % | fast_hot | `trimstep` |
 | Vref change over 1.62 to 1.98 V | at most 3 mV | 1.20 mV | slow_cold | `line` |
 | Supply rejection at 1 kHz (stretch) | at least 40 dB | 39.5 dB, missed (45.2 typical, 48.5 fast_hot) | slow_cold | `psrr` |
 | Unknown outputs of the logic after reset | 0 | 0 | Icarus | `logic` |
+| Failed checks of the logic testbench around the model | 0 | 0 | Icarus | `logic` |
+| Model against transistors, settled Vref | at most 3 mV | 0.029 mV, code 17 in both at every corner | fast_hot | `model` |
+| Model's trim reach below and above code 10000 | at least 5 mV | 5.24 mV | slow_cold | `model` |
+| Routing, DRC and antenna violations of `lt_cal` | 0 | 0 | sky130_fd_sc_hd | `flow` |
+| Setup and hold slack of `lt_cal`, 5 % derate | at least 0 ns | 4997.7 and 0.194 ns | slow and fast Liberty | `flow` |
 | Vref after a dip to 0.6 V for 50 us | 1.14 to 1.26 V | 1.2197 to 1.2265 V | every corner | `repower` |
 | Ready after the supply rises again | at most 2 ms | 0.988 ms | typical | `repower` |
 | Core start-up after a 1 ms fall to 0 V and 200 us low | at most 500 us | 73.2 us | slow_cold | `discharge` |
 | Core current and Vref 1 ms after release from `vg` = 0.05 V | 0.7 to 1.4 of VT ln 8 / R1, 1.1 to 1.35 V | 1.032, 1.2158 V | fast_hot | `latch` |
 | Largest node excursion beyond the rails, every transient | at most 0.3 V | 0.089 V | fast_hot, C1 at half supply | `powerup`, `startup` |
 
-Over fixed-seed mismatch samples at slow_cold and fast_hot (the 20 us ramp with C1 at half supply, five power-ups and ten start-ups a corner), Vref settled at 1.2133 to 1.2378 V, ready came 0.985 to 0.989 ms after the crossing, the residual stayed at or below 0.214 mV, and the core started within 86.0 us. The 20 calibrated codes at typical span 9 to 22. The model agreement, the logic bench around the model and the OpenROAD flow of `lt_cal` are not built yet, and their rows stand in `signoff/pending`. The guard rows (drop across R1 over VT ln 8 between 0.7 and 1.4, Vref between 1.1 and 1.35 V) hold in every run of `startup`, `loop`, `line`, `psrr`, `latch` and `discharge`.
+Over fixed-seed mismatch samples at slow_cold and fast_hot (the 20 us ramp with C1 at half supply, five power-ups and ten start-ups a corner), Vref settled at 1.2133 to 1.2378 V, ready came 0.985 to 0.989 ms after the crossing, the residual stayed at or below 0.214 mV, and the core started within 86.0 us. The 20 calibrated codes at typical span 9 to 22. The guard rows (drop across R1 over VT ln 8 between 0.7 and 1.4, Vref between 1.1 and 1.35 V) hold in every run of `startup`, `loop`, `line`, `psrr`, `latch` and `discharge`.
 
-The supply current at fast_hot (418.8 nA) is above 400 nA. The specification binds the supply current at typical only, where it is 311.1 nA.
+The supply current at fast_hot is above 400 nA: 418.8 nA in CI and 468.8 nA with the resistor temperature coefficient restored (`tc_effect` in `bench/records.toml`, `doc/notes/resistor_tc.md`). The specification binds the supply current at typical only, where it is 311.1 nA.
+
+Four planted faults run in every `signoff run`, each a patch in `tests/faults/` applied to a copy of the project:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| `startup_feedback_on_vg` | the start-up feedback device's gate on `vg` instead of `nbias`, in schematic and layout | row `startup_guard_current` |
+| `trim_msb_eight_units` | the trim DAC's top bit built with eight units instead of sixteen | row `model_trim_reach` (the model's reach falls to 2.87 mV) |
+| `lt_cal_cmp_polarity` | the calibration logic keeps the bit under test on the wrong sign of `cmp` | row `logic_bench` (77 failed checks) |
+| `lt_core_q1_unit_on_q8` | one Q1 unit of the drawn pnp array wired to Q8 | LVS of `signoff/lt_core.toml` |
 
 ## Drawn blocks
 
@@ -84,7 +98,7 @@ The calibration runs in clock periods of 10 us from a 100 kHz clock. After `rst_
 
 ## Using the project
 
-The project needs these tools on the machine: ngspice 45 with d_cosim and `vlnggen`, Verilator, Icarus Verilog, Yosys with `read_slang`, Magic, Netgen and KLayout, the sky130A PDK under `$PDK_ROOT`, Python 3, GNU make, and `signoff`, the team's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failure is on the list in `signoff/pending`.
+The project needs these tools on the machine: ngspice 45 with d_cosim and `vlnggen`, Verilator, Icarus Verilog, Yosys with `read_slang`, OpenROAD with the OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, Netgen and KLayout, the sky130A PDK under `$PDK_ROOT`, Python 3, GNU make, and `signoff`, the team's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failure is on the list in `signoff/pending`.
 
 On a fresh machine, these two commands do all the set-up that they need:
 
@@ -93,7 +107,17 @@ On a fresh machine, these two commands do all the set-up that they need:
 | `make main` | Builds the d_cosim library and runs the whole-circuit power-up with calibration at the typical corner, for both ramps and both start-up charges, and prints its figures |
 | `make test` | Builds the d_cosim library and the layouts, runs the project's own tests (ending with `N passed, N failed`), then `signoff run` on every configuration in `signoff/` |
 
-`make BENCH CORNER=NAME` runs one bench at one corner through `signoff sim`, for example `make startup CORNER=slow_cold`. The benches are `powerup`, `startup`, `repower`, `discharge`, `latch`, `loop`, `line`, `psrr`, `trim`, `trimstep`, `tempco` and `logic`. The corner crossings outside CI run through `signoff sim bench/crossings.toml` (see `doc/notes/crossings.md`). CI runs `.ci/run`, which installs what it uses and calls `make test` with an empty home folder.
+`make BENCH CORNER=NAME` runs one bench at one corner through `signoff sim`, for example `make startup CORNER=slow_cold`. The benches are `powerup`, `startup`, `repower`, `discharge`, `latch`, `loop`, `line`, `psrr`, `trim`, `trimstep`, `tempco`, `logic` and `model`. CI runs `.ci/run`, which installs what it uses and calls `make test` with an empty home folder. These targets run outside CI:
+
+| Command | What it does |
+|---|---|
+| `make flow` | Takes `lt_cal` through the stock OpenROAD flow on sky130_fd_sc_hd into `build/flow/` and prints its violations and slacks (the `flow` bench runs the same script) |
+| `make model-records` | Runs the model's long records in Icarus (trim DAC linearity over the 32 codes, `vref` over temperature at every code, calibration over 1000 offsets) into `build/model/`, with the default parameters or `MODEL_PARAMS=FILE` |
+| `make model-lint` | Lints the model in Verilator |
+| `make plots` | Installs matplotlib with pip for `python3` and draws the datasheet's plots from a whole sign-off run (`RUNS=build/signoff/lowtide` by default) into `doc/` |
+| `make pictures` | Draws the pictures of the drawn blocks from their layouts |
+
+The corner crossings run through `signoff sim bench/crossings.toml` (see `doc/notes/crossings.md`), and the noise estimates and the resistor-coefficient runs through `signoff sim bench/records.toml` (`noise`, `noise_cmp`, `tc_effect`; see `doc/notes/noise.md` and `doc/notes/resistor_tc.md`).
 
 ## Files
 
@@ -102,9 +126,11 @@ On a fresh machine, these two commands do all the set-up that they need:
 | `ip/` | One hand-written subcircuit a block, and the top level `lowtide.spice` |
 | `layout/` | One Magic Tcl script a drawn block, and the script that draws their pictures |
 | `rtl/` | `lt_cal.sv`, its d_cosim wrapper and their make rules |
-| `bench/` | ngspice decks, the measurement scripts, the `tempco`, `trimstep` and `logic` commands, and the crossings configuration `crossings.toml` |
-| `tests/` | Tests of the measurements and the logic, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `model/` | The real-number SystemVerilog model `lowtide.sv`, its record testbench and make rules |
+| `flow/` | The OpenROAD flow script of `lt_cal`, its settings and constraints |
+| `bench/` | ngspice decks, the measurement scripts, the `tempco`, `trimstep`, `model` and `logic` commands, and the configurations `crossings.toml` and `records.toml` run outside CI |
+| `tests/` | Tests of the measurements and the model fit, the logic testbenches in `tests/rtl/`, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | The whole-circuit configuration, one configuration a drawn block, the locked limits and the pending list |
-| `doc/` | Design review table, design notes and the pictures of the drawn blocks |
+| `doc/` | Datasheet, design review table, design notes, the plot script and the pictures |
 
-The resistor `res_xhigh_po` has no temperature coefficient in ngspice. The `tempco` and `trimstep` commands restore the PDK's stated tc1 and tc2 by scaling every `res_xhigh_po` length in its copy of the netlist, one run a temperature, so their figures include the coefficient and the other benches' do not. Every run uses gear integration, set in `[spice]` of each configuration, because the default trapezoidal rule moved the start-up time by 5 us when its tolerance was tightened and once left a re-power run in a false state.
+The resistor `res_xhigh_po` has no temperature coefficient in ngspice. The `tempco`, `trimstep` and `model` commands restore the PDK's tc1 (at the corner's sheet resistance) and tc2 by scaling every `res_xhigh_po` length in their copy of the netlist, one run a temperature, so their figures include the coefficient and the other benches' do not. Every run uses gear integration, set in `[spice]` of each configuration, because the default trapezoidal rule moved the start-up time by 5 us when its tolerance was tightened and once left a re-power run in a false state.

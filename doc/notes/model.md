@@ -67,7 +67,7 @@ While the core runs and `cal` is low, `vref` moves toward `target` with the time
 
 ## Fit at a corner
 
-The `model` bench (`bench/model.py`) fits the parameters at one corner from block runs and then checks the model against the transistors at that corner. Every run has the resistor temperature coefficient restored, as in the `tempco` bench, so the temperature terms take it.
+The `model` bench (`bench/model.py`) fits the parameters at one corner from block runs and then checks the model against the transistors at that corner. Every run has the resistor temperature coefficient restored, as in the `tempco` bench, with tc1 taken at the corner's sheet resistance, so the temperature terms take it.
 
 | Runs | What they give |
 |---|---|
@@ -84,8 +84,8 @@ The model is then run in Icarus at the corner's supply and temperature with the 
 | Corner | Model `vref` | Transistor `vref` | Difference | Codes | Ready, model and transistors | Trim reach |
 |---|---|---|---|---|---|---|
 | typical | 1.2251 V | 1.2251 V | 0.0034 mV | 17, 17 | 1.007, 0.987 ms | 5.305 mV |
-| slow_cold | 1.2252 V | 1.2252 V | 0.0158 mV | 17, 17 | 1.025, 0.985 ms | 5.236 mV |
-| fast_hot | 1.2229 V | 1.2229 V | 0.0305 mV | 17, 17 | 0.989, 0.989 ms | 5.320 mV |
+| slow_cold | 1.2251 V | 1.2251 V | 0.0165 mV | 17, 17 | 1.025, 0.985 ms | 5.238 mV |
+| fast_hot | 1.2227 V | 1.2227 V | 0.0285 mV | 17, 17 | 0.989, 0.989 ms | 5.327 mV |
 
 These came from `signoff sim signoff/lowtide.toml model --corner NAME` at each corner, one run each. The agreement is measured at the corner's own supply and temperature, which are fit points, so it shows that the model finds the transistors' code and holds their settled value. Away from the fit points the model follows its parabola in temperature and its straight line in supply. The model's ready comes up to 40 µs (four periods) after the transistors', because `T_START` is the time for the core current to settle within 10 % and the transistors' core detector fires earlier.
 

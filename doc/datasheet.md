@@ -1,0 +1,161 @@
+# Lowtide datasheet
+
+Lowtide is an always-on 1.2 V class bandgap reference for SKY130. It draws about 310 nA at typical, and it nulls the offset of its own error amplifier at every power-up, so its output spread is set by a 5-bit trim step rather than by the amplifier's matching. You use it in a domain that stays alive while the rest of the chip sleeps, such as the signal-detect and power-sequencing domain of an optical transceiver.
+
+The IP is two parts that you place side by side. The analog macro `lowtide` holds a weak-inversion PTAT core over a 1:8 `pnp_05v5` pair, a two-stage Miller error amplifier, a 5-bit trim DAC, a zero-quiescent start-up circuit and the switch drivers. The calibration logic `lt_cal` is synthesisable SystemVerilog on `sky130_fd_sc_hd`. After the core starts, `lt_cal` turns the amplifier into a comparator, finds the trim code by successive approximation, closes the loop again, raises `ready` and gates its own clock.
+
+## Pins
+
+### Analog macro `lowtide`
+
+| Pin | Direction | Connect to |
+|---|---|---|
+| `vdd` | supply | 1.62 to 1.98 V |
+| `vss` | ground | chip ground |
+| `vdd_start` | supply | `vdd` (a separate pin only so that a bench can measure the start-up current) |
+| `vss_start` | ground | `vss`, for the same reason |
+| `vref` | analog out | a gate and capacitance only, about 1 pF (no DC load, about 15 MOhm source resistance) |
+| `cal` | in | `lt_cal.cal` |
+| `trim0` to `trim4` | in | `lt_cal.trim[0]` to `trim[4]` |
+| `cmp` | out | `lt_cal.cmp` (comparator readout, valid while `cal` is high) |
+| `core_ok` | out | `lt_cal.core_ok` (high while the core runs) |
+
+### Calibration logic `lt_cal`
+
+| Pin | Direction | Meaning |
+|---|---|---|
+| `clk` | in | 100 kHz clock, running from power-up |
+| `rst_n` | in | active-low reset from the chip's power-on reset |
+| `core_ok`, `cmp` | in | from the analog macro, synchronised inside |
+| `cal`, `trim[4:0]` | out | to the analog macro |
+| `ready` | out | high when the reference is calibrated and settled |
+
+`rst_n` must be asserted whenever the supply falls below the range, because `lt_cal` stops watching `core_ok` once the loop has started to settle. A dip that stops the core without a reset would leave the code of the last calibration, or a calibration made on a stopped core.
+
+## Operating conditions
+
+| Condition | Range |
+|---|---|
+| Supply `vdd` | 1.62 to 1.98 V |
+| Temperature | 0 to 70 C |
+| Supply ramp | 20 us to 1 ms tested |
+| Clock | 100 kHz |
+| Load on `vref` | one MOS gate and 1 pF of `cap_mim_m3_1` in every bench |
+
+## Characteristics
+
+The corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 70 C, resistors and capacitors low). Every limit is the specification's, and rows marked "own" are the project's. In the Source column, "extraction" means that `lt_core`, `lt_amp` and `lt_start` are simulated from their extracted layouts (Magic, capacitance only) while `lt_vout`, `lt_trim` and `lt_ctrl` stay schematics with estimated wire loads and junction areas. The run is the bench of `signoff run signoff/lowtide.toml` named in the last column.
+
+| Figure | Limit | Worst case | Corner | Source | Run |
+|---|---|---|---|---|---|
+| Settled `vref` after power-up and calibration | 1.14 to 1.26 V | 1.2197 to 1.2265 V | every corner, both ramps, C1 empty or at half supply | extraction | `powerup` |
+| Supply current after `ready` | at most 400 nA at typical | 311.1 nA | typical | extraction | `powerup` |
+| Supply current after `ready`, other corners | printed only | 418.8 nA at fast_hot, 244.3 nA at slow_cold | fast_hot | extraction | `powerup` |
+| The same with the resistor TC restored | printed only | 468.8 nA at fast_hot, 228.1 nA at slow_cold | fast_hot | extraction, resistor TC restored | `tc_effect` |
+| `ready` after the supply crosses 1.62 V | at most 2 ms | 0.989 ms | fast_hot, 20 us ramp | extraction | `powerup` |
+| `vref` at `ready` against its settled value | at most 0.5 % | 9.6e-7 % | slow_cold | extraction | `powerup` |
+| Start-up circuit current after `ready` | at most 2 nA | 0.0125 nA | fast_hot | extraction | `powerup` |
+| Residual input offset after calibration (own) | at most 0.35 mV | 0.019 mV, code 17 at every corner | slow_cold | extraction | `powerup` |
+| Core start-up after the supply crosses 1.62 V | at most 500 us | 80.5 us | slow_cold, 20 us ramp, C1 at half supply | extraction | `startup` |
+| Loop phase margin | at least 50 deg | 73.1 deg | fast_hot | extraction | `loop` |
+| `vref` spread after calibration, sigma over mean, 20 samples | at most 0.667 % | 0.354 % | typical, mismatch | extraction | `trim` |
+| `vref` spread before calibration | printed only | 1.088 % | typical, mismatch | extraction | `trim` |
+| Temperature coefficient after calibration, 0 to 70 C | at most 60 ppm/C | 18.3 ppm/C | fast_hot | extraction, resistor TC restored | `tempco` |
+| Temperature coefficient at typical (stretch) | at most 30 ppm/C | 17.9 ppm/C | typical | extraction, resistor TC restored | `tempco` |
+| Temperature coefficient over 10 calibrated mismatch samples (own) | at most 60 ppm/C | 27.7 ppm/C | typical, mismatch | extraction, resistor TC restored | `tempco` |
+| Trim step drift over 0 to 70 C (own) | at most 2 % | 1.09 % | fast_hot | extraction, resistor TC restored | `trimstep` |
+| `vref` change over 1.62 to 1.98 V | at most 3 mV | 1.20 mV | slow_cold | extraction | `line` |
+| Supply rejection at 1 kHz (stretch) | at least 40 dB | 39.5 dB, missed | slow_cold | extraction | `psrr` |
+| `vref` after a dip to 0.6 V for 50 us (own) | 1.14 to 1.26 V | 1.2197 to 1.2265 V | every corner | extraction | `repower` |
+| Core start-up after a 1 ms fall to 0 V (own) | at most 500 us | 73.2 us | slow_cold | extraction | `discharge` |
+| Largest node excursion beyond the rails (own) | at most 0.3 V | 0.089 V | fast_hot | extraction | `powerup`, `startup` |
+| Model against transistors, settled `vref` | at most 3 mV | 0.029 mV | fast_hot | model and extraction, resistor TC restored | `model` |
+| Model trim reach below and above code 10000 (own) | at least 5 mV | 5.24 mV | slow_cold | model | `model` |
+| Failed checks of the logic testbench | 0 | 0 | | RTL and model | `logic` |
+| Unknown outputs of the logic after reset | 0 | 0 | | RTL | `logic` |
+| Routing, DRC and antenna violations of `lt_cal` | 0 | 0 | | layout of `lt_cal` | `flow` |
+| Setup slack, 5 % derate | at least 0 ns | 4997.7 ns | slow Liberty | layout of `lt_cal` | `flow` |
+| Hold slack, 5 % derate | at least 0 ns | 0.194 ns | fast Liberty | layout of `lt_cal` | `flow` |
+
+The supply current at fast_hot is above 400 nA: 418.8 nA in CI, and 468.8 nA with the resistor temperature coefficient restored, which is the better estimate of silicon. The specification binds the supply current at typical only, where it is 311.1 nA. The currents scale with temperature over R, so budget 470 nA for a hot, fast part.
+
+The resistor temperature coefficient is restored only in the rows marked so. The other rows at 0 C and 70 C are computed with the resistors at their 25 C value, and the next section gives their error.
+
+Over fixed-seed mismatch samples at slow_cold and fast_hot (five power-ups and ten start-ups a corner, 20 us ramp, C1 at half supply), `vref` settled at 1.2133 to 1.2378 V, `ready` came 0.985 to 0.989 ms after the crossing, the residual stayed at or below 0.214 mV and the core started within 86.0 us. The 20 calibrated codes at typical span 9 to 22.
+
+## Power-up and calibration
+
+The clock must run from power-up, and `rst_n` is released by the chip's power-on reset. The benches release it 50 us after the supply crosses 1.55 V. The sequence then runs in clock periods of 10 us.
+
+| Step | Periods | Analog state |
+|---|---|---|
+| Wait for `core_ok` high on four edges in a row | 4 or more | loop closed, code 10000 |
+| Settle | 16 | loop closed |
+| Five decisions, MSB first | 5 × 8 | `cal` high in periods 2 to 5 of each: amplifier as comparator, `vg` held |
+| Reclose | 32 | `cal` low, loop closed on the final code |
+| Ready | held | `ready` high, code held, clock gated |
+
+`ready` rises on the 94th clock edge after the later of the `core_ok` rise and the `rst_n` release. The core starts within 80.5 us after the supply crosses 1.62 V, and `ready` follows about 0.99 ms after the crossing. While `cal` is high, the trim DAC adds half a step to the comparison, so the code found is the one nearest to the null and the residual is about half a step (0.18 mV at the input, 1.9 mV at `vref`) at most. Any release of `rst_n` calibrates again.
+
+The comparator must settle within four periods (40 us) after `cal` rises. The logic testbench shows the right code with a comparator delay of 39 us, and code 00000 with 41 us.
+
+## Noise
+
+The noise figures are estimates from ngspice's `.noise` at one operating point. ngspice has no periodic noise analysis and its devices are silent in transient, so neither the closed loop through power-up nor the clocked comparator is simulated with noise. ngspice also treats the body of `res_xhigh_po` as silent, and the noise bench adds the thermal noise of each resistor string back.
+
+| Figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| Output noise density at 10 Hz | 18.7 uV/rtHz | 18.0 uV/rtHz | 19.8 uV/rtHz |
+| Output noise density at 1 kHz | 4.88 uV/rtHz | 4.89 uV/rtHz | 4.93 uV/rtHz |
+| Output noise density at 100 kHz | 126 nV/rtHz | 95 nV/rtHz | 178 nV/rtHz |
+| Output noise, 0.1 to 10 Hz | 107 uV rms | 103 uV rms | 113 uV rms |
+| Output noise, 10 Hz to 100 kHz | 520 uV rms | 469 uV rms | 591 uV rms |
+| Comparator noise at the input during calibration, 0.1 Hz to 12.5 kHz | 41.7 uV rms | 41.7 uV rms | 42.0 uV rms |
+| Chance that noise flips the last decision at the nominal residual | 8e-5 | 2e-5 | 5e-6 |
+
+The error amplifier's input pair gives most of the output noise (87 % of the power from 0.1 to 10 Hz, mostly flicker noise), and the loop refers it to `vref` with the same gain of about 11 that it gives the offset. If your load needs less noise above a few hundred hertz, add capacitance on `vref`, which forms a low-pass filter with its source resistance of about 15 MOhm (about 1 kHz with 10 pF), or buffer it. This was not simulated.
+
+The comparator averages its input over the 40 us window in which `cal` is high, so its noise is integrated up to 12.5 kHz. Against half a step (about 180 uV at the input), a decision that lies 3 sigma or more from its threshold flips with a chance under 0.14 %, and a flipped part still ends within half a step plus 3 sigma (0.31 mV) of the null. These came from `signoff sim bench/records.toml noise` and `noise_cmp` at each corner (`doc/notes/noise.md`).
+
+## Resistor temperature coefficient
+
+ngspice keeps the body of `res_xhigh_po` at its 25 C value at every temperature. The `tempco`, `trimstep` and `model` benches restore the kit's coefficient (tc1 = −1.47e-3 − 5e-7 × Rs at the corner's sheet resistance, tc2 = 2.7e-6) by scaling every resistor length in their copy of the netlist. The other benches do not, and the `tc_effect` command (`bench/records.toml`, outside CI) measures what that leaves out at the two corners.
+
+| Figure | Corner | CI bench | TC restored |
+|---|---|---|---|
+| Supply current after `ready` | fast_hot | 418.8 nA | 468.8 nA |
+| | slow_cold | 244.3 nA | 228.1 nA |
+| Core start-up time | fast_hot | 51.1 us | 45.8 us |
+| | slow_cold | 80.5 us | 84.8 us |
+| Phase margin | fast_hot | 73.1 deg | 72.4 deg |
+| | slow_cold | 80.2 deg | 80.6 deg |
+| Settled `vref` | fast_hot | 1.2197 V | 1.2227 V |
+| | slow_cold | 1.2265 V | 1.2251 V |
+
+No verdict changes. At typical every figure moves by under 0.5 %. `doc/notes/resistor_tc.md` gives the runs.
+
+## Area
+
+| Block | Area | Source |
+|---|---|---|
+| `lt_core` | 18,184 um² (162.6 × 111.9 um) | drawn |
+| `lt_amp` | 20,193 um² (105.0 × 192.3 um) | drawn |
+| `lt_start` | 980 um² (25.9 × 38.0 um) | drawn |
+| `lt_cal` | 3,600 um² (60 × 60 um die, 1,189 um² of cells) | the OpenROAD flow |
+| `lt_trim` | about 40,000 um² | estimate, not drawn |
+| `lt_vout`, `lt_ctrl` | about 1,000 um² together | estimate, not drawn |
+
+`lt_trim`, `lt_vout` and `lt_ctrl` are not drawn. Their estimates are the device areas of their netlists with room for spacing, and `lt_trim` is dominated by the 46.6 MOhm follower resistor (20 strips of 740 um of `res_xhigh_po`). The whole IP is then about 0.085 mm².
+
+## Behavioural model
+
+`model/lowtide.sv` is a real-number SystemVerilog model for chip-level simulation. It runs in Icarus Verilog (`iverilog -g2012`) and lints clean in Verilator. It has the supply, `vref`, the clock, reset, `ready`, `cal` and `trim` as ports and a `temperature` input, and it instances the real `rtl/lt_cal.sv`, so the calibration timing and the code follow the same clock edges as the silicon.
+
+```
+iverilog -g2012 -o run.vvp your_tb.sv model/lowtide.sv rtl/lt_cal.sv
+vvp -n run.vvp
+```
+
+Its defaults are the fit at typical. For another corner, take `model_parameters.svh` from the run folder of `signoff sim signoff/lowtide.toml model --corner NAME` and paste it into the parameter list of your instance. The model covers `vref` against temperature, supply and trim code, the start-up delay after the supply crosses 1.62 V and the calibration timing. It has no noise, no supply rejection, no start-up circuit states and no supply current. `doc/notes/model.md` gives its equations and parameters.
+
+## Plots
