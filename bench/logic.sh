@@ -5,23 +5,31 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 folder=${SIGNOFF_DIR:-$root/build/logic}
 mkdir -p "$folder"
 
+# Read a testbench's closing line and print its failed count
+# A log without that line, or one that passed no check, stops the bench.
+failed_checks() {
+  local summary
+  summary=$(tail -n 1 "$1" | sed -n 's/^\([0-9]*\) passed, \([0-9]*\) failed$/\1 \2/p')
+  if [ -z "$summary" ]; then
+    echo "error: $2 ended without its summary" >&2
+    return 1
+  fi
+  set -- $summary "$2"
+  if [ "$1" -eq 0 ]; then
+    echo "error: $3 passed no check" >&2
+    return 1
+  fi
+  echo "$2"
+}
+
 # Run the reset test in Icarus
 echo "logic: reset test in Icarus"
 iverilog -g2012 -Wall -Wno-timescale -o "$folder/reset.vvp" "$root/tests/rtl/lt_cal_reset_tb.sv" "$root/rtl/lt_cal.sv"
 vvp -n "$folder/reset.vvp" | tee "$folder/reset.log"
 
 # Count the checks that saw an unknown or wrong output
-summary=$(sed -n 's/^\([0-9]*\) passed, \([0-9]*\) failed$/\1 \2/p' "$folder/reset.log")
-if [ -z "$summary" ]; then
-  echo "error: the reset test ended without its summary" >&2
-  exit 1
-fi
-set -- $summary
-if [ "$1" -eq 0 ]; then
-  echo "error: the reset test passed no check" >&2
-  exit 1
-fi
-echo "reset_unknowns = $2"
+unknowns=$(failed_checks "$folder/reset.log" "the reset test")
+echo "reset_unknowns = $unknowns"
 
 # Lint the model
 echo "logic: Verilator lint of the model"
@@ -45,14 +53,5 @@ if ! vvp -n "$folder/lowtide.vvp" 2>&1 | tee "$folder/lowtide.log"; then
 fi
 
 # Count its failed checks from the closing line
-summary=$(tail -n 1 "$folder/lowtide.log" | sed -n 's/^\([0-9]*\) passed, \([0-9]*\) failed$/\1 \2/p')
-if [ -z "$summary" ]; then
-  echo "error: the model testbench ended without its summary" >&2
-  exit 1
-fi
-set -- $summary
-if [ "$1" -eq 0 ]; then
-  echo "error: the model testbench passed no check" >&2
-  exit 1
-fi
-echo "failures = $2"
+failures=$(failed_checks "$folder/lowtide.log" "the model testbench")
+echo "failures = $failures"

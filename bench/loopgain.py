@@ -63,6 +63,18 @@ def return_ratio(voltage_run, current_run):
     return result
 
 
+def unwrapped_phase(ratio):
+    """Phase of each point in degrees, kept continuous from the first point."""
+    phases, previous = [], None
+    for _, value in ratio:
+        angle = math.degrees(cmath.phase(value))
+        if previous is not None:
+            angle += 360 * round((previous - angle) / 360)
+        phases.append(angle)
+        previous = angle
+    return phases
+
+
 def phase_margin(ratio):
     """Phase margin in degrees, unity-gain frequency and DC gain in dB, at the first downward unity crossing."""
     frequency0, t0 = ratio[0]
@@ -70,13 +82,7 @@ def phase_margin(ratio):
         raise MeasureError(f"the loop gain at {frequency0:g} Hz is {abs(t0):.3g}, not above 1")
     if t0.real <= 0:
         raise MeasureError(f"the loop gain at {frequency0:g} Hz has phase {math.degrees(cmath.phase(t0)):.1f} deg, so the feedback is not negative")
-    unwrapped, previous = [], None
-    for frequency, value in ratio:
-        angle = math.degrees(cmath.phase(value))
-        if previous is not None:
-            angle += 360 * round((previous - angle) / 360)
-        unwrapped.append(angle)
-        previous = angle
+    unwrapped = unwrapped_phase(ratio)
     for k in range(1, len(ratio)):
         high, low = abs(ratio[k - 1][1]), abs(ratio[k][1])
         if high >= 1 > low:

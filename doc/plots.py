@@ -2,7 +2,6 @@
 # Datasheet plots
 
 import argparse
-import cmath
 import json
 import math
 import re
@@ -146,24 +145,13 @@ def loop_ratio(runs, corner):
     return loopgain.return_ratio(*loopgain.read_runs(need(base / "voltage.txt"), need(base / "current.txt")))
 
 
-def unwrapped_phase(ratio):
-    phases, previous = [], None
-    for _, value in ratio:
-        angle = math.degrees(cmath.phase(value))
-        if previous is not None:
-            angle += 360 * round((previous - angle) / 360)
-        phases.append(angle)
-        previous = angle
-    return phases
-
-
 def plot_loop(plt, runs, folder):
     figure, (gain_axes, phase_axes) = plt.subplots(2, 1, figsize=SIZE, sharex=True)
     for corner in CORNERS:
         ratio = loop_ratio(runs, corner)
         frequency = [point[0] for point in ratio]
         gain_axes.semilogx(frequency, [20 * math.log10(abs(point[1])) for point in ratio], label=corner)
-        phase_axes.semilogx(frequency, unwrapped_phase(ratio), label=corner)
+        phase_axes.semilogx(frequency, loopgain.unwrapped_phase(ratio), label=corner)
     gain_axes.axhline(0, color="gray", linewidth=0.8)
     gain_axes.set_ylabel("Gain (dB)")
     gain_axes.set_title("Loop gain")

@@ -24,7 +24,7 @@ Lowtide is an always-on 1.2 V class bandgap reference for SKY130 that draws abou
 
 ## Results
 
-Every figure below comes from `signoff run signoff/lowtide.toml` in a clean clone, the run that `make test` makes in CI (RUNREF). In every bench `lt_core`, `lt_amp` and `lt_start` are their extracted layouts (Magic, capacitance only), and `lt_vout`, `lt_trim` and `lt_ctrl` are their schematics with estimated wire loads and junction areas. signoff prints such rows as "on the schematic" because not every block is drawn. Limits are the specification's, and the project's own rows hold the guards, the residual, the restarts and the model's trim reach. The datasheet, `doc/datasheet.md`, holds the same table with the source of each figure, the noise estimates and the plots.
+Every figure below comes from `signoff run signoff/lowtide.toml` in a clean clone, the run that `make test` makes in CI, here a clean clone of commit `64021b3` (17 min 11 s, `SIGNOFF PASS` on all four configurations). In every bench `lt_core`, `lt_amp` and `lt_start` are their extracted layouts (Magic, capacitance only), and `lt_vout`, `lt_trim` and `lt_ctrl` are their schematics with estimated wire loads and junction areas. signoff prints such rows as "on the schematic" because not every block is drawn. Limits are the specification's, and the project's own rows hold the guards, the residual, the restarts and the model's trim reach. The datasheet, `doc/datasheet.md`, holds the same table with the source of each figure, the noise estimates and the plots.
 
 | Figure | Limit | Result, worst case | Where | Run |
 |---|---|---|---|---|
@@ -65,8 +65,8 @@ Four planted faults run in every `signoff run`, each a patch in `tests/faults/` 
 | Fault | Slip | Caught by |
 |---|---|---|
 | `startup_feedback_on_vg` | the start-up feedback device's gate on `vg` instead of `nbias`, in schematic and layout | row `startup_guard_current` |
-| `trim_msb_eight_units` | the trim DAC's top bit built with eight units instead of sixteen | row `model_trim_reach` (the model's reach falls to 2.87 mV) |
-| `lt_cal_cmp_polarity` | the calibration logic keeps the bit under test on the wrong sign of `cmp` | row `logic_bench` (77 failed checks) |
+| `trim_msb_eight_units` | the trim DAC's top bit built with eight units instead of sixteen | row `model_trim_reach` (the model's reach falls to 2.84 to 2.89 mV) |
+| `lt_cal_cmp_polarity` | the calibration logic keeps the bit under test on the wrong sign of `cmp` | row `logic_bench` (78 failed checks) |
 | `lt_core_q1_unit_on_q8` | one Q1 unit of the drawn pnp array wired to Q8 | LVS of `signoff/lt_core.toml` |
 
 ## Drawn blocks

@@ -44,7 +44,7 @@ The IP is two parts that you place side by side. The analog macro `lowtide` hold
 
 ## Characteristics
 
-The corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 70 C, resistors and capacitors low). Every limit is the specification's, and rows marked "own" are the project's. In the Source column, "extraction" means that `lt_core`, `lt_amp` and `lt_start` are simulated from their extracted layouts (Magic, capacitance only) while `lt_vout`, `lt_trim` and `lt_ctrl` stay schematics with estimated wire loads and junction areas. The run is the bench of `signoff run signoff/lowtide.toml` named in the last column.
+The corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 70 C, resistors and capacitors low). Every limit is the specification's, and rows marked "own" are the project's. In the Source column, "extraction" means that `lt_core`, `lt_amp` and `lt_start` are simulated from their extracted layouts (Magic, capacitance only) while `lt_vout`, `lt_trim` and `lt_ctrl` stay schematics with estimated wire loads and junction areas. The run is the bench of `signoff run signoff/lowtide.toml` named in the last column, from the CI run in a clean clone of commit `64021b3` (`.ci/run`, which ended with `SIGNOFF PASS lowtide`). `tc_effect` is a command of `bench/records.toml`, run outside CI at each corner.
 
 | Figure | Limit | Worst case | Corner | Source | Run |
 |---|---|---|---|---|---|
@@ -159,3 +159,23 @@ vvp -n run.vvp
 Its defaults are the fit at typical. For another corner, take `model_parameters.svh` from the run folder of `signoff sim signoff/lowtide.toml model --corner NAME` and paste it into the parameter list of your instance. The model covers `vref` against temperature, supply and trim code, the start-up delay after the supply crosses 1.62 V and the calibration timing. It has no noise, no supply rejection, no start-up circuit states and no supply current. `doc/notes/model.md` gives its equations and parameters.
 
 ## Plots
+
+The plots below were drawn by `make plots` (`doc/plots.py`) from the folder that the same CI run left in `build/signoff/lowtide`. `make plots` installs matplotlib with pip.
+
+![Vref over temperature at the three corners, calibrated, resistor TC restored (tempco)](vref_temperature.png)
+
+![Vref over supply from the falling supply ramp, code 10000 (line)](vref_supply.png)
+
+![Power-up at typical with a 1 ms ramp, showing vdd, vref and ready (powerup)](powerup.png)
+
+![Vref over the 20 mismatch samples at typical, before and after calibration (trim)](vref_mismatch.png)
+
+![Loop gain and phase at the three corners (loop)](loop_gain.png)
+
+The drawn blocks are in `lt_core.png`, `lt_amp.png` and `lt_start.png`, drawn by `make pictures` from their layouts.
+
+![lt_core layout](lt_core.png)
+
+![lt_amp layout](lt_amp.png)
+
+![lt_start layout](lt_start.png)

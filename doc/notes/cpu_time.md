@@ -13,3 +13,6 @@ The longest parts of the spec check are the 20 `trim` samples and the 10 `tempco
 A second clean clone, of commit `447bb7f` (documents, a test and a refactor of the `trimstep` command later), took 15 min 0 s of wall time and 102 min 3 s of user CPU time (6123 s), with the spec check at 13 min 36 s, on the same idle machine.
 
 An earlier measurement of the first circuit gave 5 min 53 s and 39 min of CPU, and a clean clone of the same circuit later took 13 min 24 s and 94 min. The figures above are for the present circuit, which has more runs (mismatch rows, the trim step, the restart after a slow fall) and more transistors in the mirror stacks.
+
+The model, the logic testbench around it and the OpenROAD flow of `lt_cal` added three benches and two faults. A clean clone of commit `64021b3` then took 17 min 11 s of wall time and 103 min 12 s of user CPU time (6192 s) under `/usr/bin/time -v .ci/run`, with an empty home folder and nothing else running. The spec check of `signoff/lowtide.toml` took 12 min 52 s (52 rows) and its fault check 3 min 27 s (three faults, each rerunning the benches of the row that catches it). The `model` bench runs about 2.5 min at each corner in parallel with the others, and the `flow` bench about 1.5 min.
+

@@ -139,10 +139,11 @@ The testbench prints one line for each case and one line for each failed check, 
 
 | Run | Result |
 |---|---|
-| `signoff sim signoff/lowtide.toml logic --corner typical` | `failures = 0` (306 passed, 0 failed), `reset_unknowns = 0` |
+| `signoff sim signoff/lowtide.toml logic --corner typical`, with the defaults fitted at typical | `failures = 0` (307 passed, 0 failed), `reset_unknowns = 0` |
 | The same testbench built in Verilator | 312 passed, 0 failed. Verilator's `$random` draws other offsets, and more of them fall in range |
-| `make test-rtl` | 514 passed, 0 failed, with the two `lt_cal` testbenches and the synthesis check |
-| `bench/logic.sh` on a copy with the fault `lt_cal_cmp_polarity` | `failures = 77` (229 passed), `reset_unknowns = 0` |
+| `make test-rtl` | 515 passed, 0 failed, with the two `lt_cal` testbenches and the synthesis check |
+| `bench/logic.sh` on a copy with the fault `lt_cal_cmp_polarity`, first defaults | `failures = 77` (229 passed), `reset_unknowns = 0` |
+| The fault check of `signoff run signoff/lowtide.toml` in CI, defaults fitted at typical | `logic_bench` caught with 78 failures |
 
 Every random case found the best code exactly. In the 41 µs case the code is 00000 against a best code of 01101, which is the expected outcome of a comparator that is too slow. The planted fault keeps the bit under test on the wrong sign of `cmp`. It leaves the reset test clean and fails at least one check in each of the 45 cases, the code check in 44 of them and the cleared-code check in the 41 µs case.
 
