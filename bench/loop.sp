@@ -17,7 +17,7 @@ vtrim0 trim0 0 0
 Xcore vdd 0 vg va vb vref vbe lt_core
 Xvout vbe 0 lt_vout
 Xamp vdd 0 va vb vg nbias itp itn cal cal_b aout lt_amp
-Xtrim vdd 0 vg va t0 t1 t2 t3 t4 t0_b t1_b t2_b t3_b t4_b itp itn cal lt_trim
+Xtrim vdd 0 vg va vb t0 t1 t2 t3 t4 t0_b t1_b t2_b t3_b t4_b itp itn cal lt_trim
 Xstart vdd 0 vg nbias lt_start
 Xctrl vdd 0 cal trim0 trim1 trim2 trim3 trim4 cal_b t0 t1 t2 t3 t4 t0_b t1_b t2_b t3_b t4_b aout_load vg nbias cmp core_ok lt_ctrl
 vinject aout_load aout dc 0 ac 1

@@ -1,6 +1,6 @@
 * Lowtide trim DAC
 
-.subckt lt_trim vdd vss vg va t0 t1 t2 t3 t4 t0_b t1_b t2_b t3_b t4_b itp itn cal
+.subckt lt_trim vdd vss vg va vb t0 t1 t2 t3 t4 t0_b t1_b t2_b t3_b t4_b itp itn cal
 
 * Reference follower, 128/0.5
 * Deep weak inversion on purpose. At this current density the source voltage falls by about 4 %
@@ -132,20 +132,22 @@ XMU4_16 u4 nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 
 XMUC uc nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Unit cascodes
-* Gates on va and widths in proportion to the bit weight, so that every unit drain sits near 0.31 V
-* whatever the supply. Without them the LSB moved by 5 % from 1.62 to 1.98 V.
-XMK0 d0 va u0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMK1 d1 va u1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMK2 d2 va u2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMK3 d3 va u3 vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMK4 d4 va u4 vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMKC itp va uc vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Widths in proportion to the bit weight, so that every unit drain sits near 0.31 V whatever the
+* supply. Without them the LSB moved by 5 % from 1.62 to 1.98 V.
+* Gates on vb, not va. The unit drains follow the supply, and their overlap charge on vb cancels
+* part of the follower's on va, which gains 1 dB of supply rejection at 1 kHz at slow_cold.
+XMK0 d0 vb u0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMK1 d1 vb u1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMK2 d2 vb u2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMK3 d3 vb u3 vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMK4 d4 vb u4 vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMKC itp vb uc vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Half-step unit
 * It sinks one unit from itp only while cal is high, so that every comparison is made half a step
 * from the code under test and the search ends within half a step of zero, not up to a whole one.
 XMUH uh nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMKH dh va uh vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMKH dh vb uh vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSH itp cal dh vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Steering switches

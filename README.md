@@ -86,7 +86,7 @@ Each script places the kit's generated devices in Magic and wires them. The pnp 
 | `lt_core` | `ip/lt_core.spice` | `vdd vss vg va vb vref vbe` |
 | `lt_vout` | `ip/lt_vout.spice` | `vbe vss` |
 | `lt_amp` | `ip/lt_amp.spice` | `vdd vss va vb vg nbias itp itn cal cal_b aout` |
-| `lt_trim` | `ip/lt_trim.spice` | `vdd vss vg va t0 t1 t2 t3 t4 t0_b t1_b t2_b t3_b t4_b itp itn cal` |
+| `lt_trim` | `ip/lt_trim.spice` | `vdd vss vg va vb t0 t1 t2 t3 t4 t0_b t1_b t2_b t3_b t4_b itp itn cal` |
 | `lt_start` | `ip/lt_start.spice` | `vdd vss vg nbias` |
 | `lt_ctrl` | `ip/lt_ctrl.spice` | `vdd vss cal trim0 trim1 trim2 trim3 trim4 cal_b t0 t1 t2 t3 t4 t0_b t1_b t2_b t3_b t4_b aout vg nbias cmp core_ok` |
 | `lowtide` | `ip/lowtide.spice` | `vdd vss vdd_start vss_start vref cal trim0 trim1 trim2 trim3 trim4 cmp core_ok` |

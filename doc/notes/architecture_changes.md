@@ -50,3 +50,11 @@ A successive approximation on a plain DAC ends one-sided: the calibrated code le
 | Block | Ports before | Ports now |
 |---|---|---|
 | `lt_trim` | `vdd vss vg va t0 t1 t2 t3 t4 t0_b t1_b t2_b t3_b t4_b itp itn` | `vdd vss vg va t0 t1 t2 t3 t4 t0_b t1_b t2_b t3_b t4_b itp itn cal` |
+
+## DAC cascodes on vb
+
+The gates of the trim DAC's unit cascodes (every bit, the offset unit and the half-step unit) are on `vb` instead of `va`. The loop holds `vb` at `va`, so every unit drain still sits near 0.31 V. The unit drains follow the supply with `itp` and `itn`, and their overlap charge now lands on `vb`, where it cancels part of the follower's charge on `va`. The supply rejection at 1 kHz at slow_cold rose from 39.5 to 40.5 dB, and the three attempts that led to it are in `psrr.md`. `lt_trim` gains the port `vb`.
+
+| Block | Ports before | Ports now |
+|---|---|---|
+| `lt_trim` | `vdd vss vg va t0 t1 t2 t3 t4 t0_b t1_b t2_b t3_b t4_b itp itn cal` | `vdd vss vg va vb t0 t1 t2 t3 t4 t0_b t1_b t2_b t3_b t4_b itp itn cal` |

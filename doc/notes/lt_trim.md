@@ -14,7 +14,7 @@ The follower's drain current flows through a 2:1 PMOS mirror (XMPD1, XMPD2 and X
 
 Three additions keep the DAC steady:
 
-- Each bit's units have an NMOS cascode (XMK0 to XMK4, and XMKC for the offset unit) with its gate on `va`, so the unit drains stay near 0.31 V while `itn` and `itp` follow the supply.
+- Each bit's units have an NMOS cascode (XMK0 to XMK4, and XMKC for the offset unit) with its gate on `vb`, which the loop holds at `va`, so the unit drains stay near 0.31 V while `itn` and `itp` follow the supply. The gates were first on `va`. On `vb` their overlap charge from the moving drains cancels part of the follower's on `va`, which raised the supply rejection at 1 kHz at slow_cold from 39.5 to 40.5 dB (`psrr.md`).
 - The mirror copy has a PMOS cascode XMPK with its gate on `pc`. The copy then sees the difference of two source-gate voltages (about 0.19 V) at any supply.
 - Five small PMOS devices in series on `vg` (XMPL1 to XMPL5) feed the reference leg. They pass a few times its current while the core runs and cut the DAC off when the core stops.
 
@@ -28,7 +28,8 @@ The switches are minimum `nfet_01v8` pairs driven by `t<i>` and `t<i>_b` from `l
 |---|---|---|
 | `vdd`, `vss` | supply and ground | |
 | `vg` | mirror gates of `lt_core` | gates of XMPL1 to XMPL5 only |
-| `va` | emitter of Q1, amplifier input | follower and cascode gates, 0.17 pF, no DC current |
+| `va` | emitter of Q1, amplifier input | follower gate, no DC current |
+| `vb` | Q8 side of the core, amplifier input | cascode gates, no DC current |
 | `t0` to `t4`, `t0_b` to `t4_b` | trim drivers in `lt_ctrl` | full-swing logic levels |
 | `itn` | drain of the `va`-side input device | sinks `code` units |
 | `itp` | drain of the other input device | sinks `32 − code` units, and one more while `cal` is high |

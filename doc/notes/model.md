@@ -30,14 +30,14 @@ Every parameter is `real`. The defaults are the fit at the typical corner (tt, 1
 | `TC2` | −7.69e-7 | V/C² | second-order temperature term | as `TC1` |
 | `LINE` | 3.68e-4 | V/V | supply slope | code 10000 at 1.62 and 1.98 V |
 | `GAIN` | 10.56 | V/V | change of `vref` per volt of net input error, signed | least squares over the six held codes |
-| `WEIGHT0` to `WEIGHT3` | 0.3616, 0.7143, 1.4174, 2.8120 mV | V | input-referred error of each trim bit when set | codes 10001, 10010, 10100 and 11000 against 10000 |
-| `WEIGHT4` | 5.6367 mV | V | error of the top bit | the step from 01111 to 10000 plus the four lower weights |
+| `WEIGHT0` to `WEIGHT3` | 0.3616, 0.7143, 1.4177, 2.8130 mV | V | input-referred error of each trim bit when set | codes 10001, 10010, 10100 and 11000 against 10000 |
+| `WEIGHT4` | 5.6379 mV | V | error of the top bit | the step from 01111 to 10000 plus the four lower weights |
 | `OFFSET` | −0.3516 mV | V | amplifier offset at code 10000 and `T0` | `vb` − `va` at code 10000 |
 | `OFFSET_TC` | −1.05e-6 | V/C | drift of the offset | as `OFFSET`, at 0, 27 and 70 C |
 | `HALF_STEP` | 0.5 | LSB | half-step unit added while `cal` is high | the design's unit ratio, not fitted |
 | `CMP_DELAY` | 5.0e-6 | s | delay of `cmp` after its input changes | not fitted |
 | `VDD_ON` | 1.62 | V | supply at which the core start is armed | fixed, the reference of the start-up time |
-| `T_START` | 67.1e-6 | s | core start after `vdd` rises through `VDD_ON` | the `startup` deck with a 20 µs ramp |
+| `T_START` | 67.0e-6 | s | core start after `vdd` rises through `VDD_ON` | the `startup` deck with a 20 µs ramp |
 | `VDD_OFF` | 1.2 | V | supply below which the core stops | not fitted |
 | `TAU` | 20.0e-6 | s | time constant of `vref` settling | not fitted |
 | `TIME_STEP` | 1.0e-6 | s | update step of the core and of `vref` | not fitted |
@@ -163,19 +163,19 @@ These figures came from `make model-records`, which used the default parameters,
 
 | Record | Figure | Value |
 |---|---|---|
-| Linearity | LSB at `vref` | 3.7273 mV |
-| | span, code 00000 to 11111 | 1.161754 to 1.277301 V |
-| | worst DNL and INL | 0.097 and 0.064 LSB |
-| | step from 01111 to 10000 | 3.4996 mV, the transistors' own mid-scale step |
+| Linearity | LSB at `vref` | 3.7282 mV |
+| | span, code 00000 to 11111 | 1.161741 to 1.277315 V |
+| | worst DNL and INL | 0.095 and 0.063 LSB |
+| | step from 01111 to 10000 | 3.4985 mV, the transistors' own mid-scale step |
 | Tempco | box TC at code 10000 | 17.66 ppm/C |
 | | range over the codes | 16.89 (11111) to 18.57 ppm/C (00000) |
 | Offsets | `vref` before calibration, mean and 3σ | 1.224955 V, 3.41 % |
-| | `vref` after calibration, mean and 3σ | 1.225006 V, 0.265 % |
-| | worst residual | 1.908 mV at `vref` (0.500 LSB) at an offset of −1.951 mV |
-| | codes off the best | 10 of 1000, each one step off, none beyond |
+| | `vref` after calibration, mean and 3σ | 1.225003 V, 0.265 % |
+| | worst residual | 1.904 mV at `vref` (0.499 LSB) at an offset of −0.534 mV |
+| | codes off the best | 9 of 1000, each one step off, none beyond |
 | | misses | 0 |
 
-The ten samples one step off the best code have offsets near the step from 01111 to 10000, which is smaller than the others. The search decides the top bit against the half-step threshold of an average step, so an offset within a few µV of that threshold can end one code from the least residual.
+The nine samples one step off the best code have offsets near the step from 01111 to 10000, which is smaller than the others. The search decides the top bit against the half-step threshold of an average step, so an offset within a few µV of that threshold can end one code from the least residual.
 
 ## What the model leaves out
 
