@@ -9,13 +9,20 @@ vsup vdd 0 dc {vdd} ac 1
 vstart vdd vdd_start 0
 vstartgnd vss_start 0 0
 
-* Logic outputs at code 10000
+* Logic outputs at the held code, through the cell drive resistance
+* The outputs swing to the supply, so a set bit carries the supply's ripple.
+.param code=16
+btrim4 trim4_src 0 v=v(vdd)*({floor(code/16)})
+btrim3 trim3_src 0 v=v(vdd)*({floor(code/8)-2*floor(code/16)})
+btrim2 trim2_src 0 v=v(vdd)*({floor(code/4)-2*floor(code/8)})
+btrim1 trim1_src 0 v=v(vdd)*({floor(code/2)-2*floor(code/4)})
+btrim0 trim0_src 0 v=v(vdd)*({code-2*floor(code/2)})
+rtrim4 trim4_src trim4 5k
+rtrim3 trim3_src trim3 5k
+rtrim2 trim2_src trim2 5k
+rtrim1 trim1_src trim1 5k
+rtrim0 trim0_src trim0 5k
 rcal cal 0 5k
-rtrim4 vdd trim4 5k
-rtrim3 trim3 0 5k
-rtrim2 trim2 0 5k
-rtrim1 trim1 0 5k
-rtrim0 trim0 0 5k
 
 * Analog circuit
 Xlt vdd 0 vdd_start vss_start vref cal trim0 trim1 trim2 trim3 trim4 cmp core_ok lowtide

@@ -24,7 +24,7 @@ Lowtide is an always-on 1.2 V class bandgap reference for SKY130 that draws abou
 
 ## Results
 
-Every figure below comes from `signoff run signoff/lowtide.toml` in a clean clone, the run that `make test` makes in CI, here a clean clone of commit `64021b3` (17 min 11 s, `SIGNOFF PASS` on all four configurations). In every bench `lt_core`, `lt_amp` and `lt_start` are their extracted layouts (Magic, capacitance only), and `lt_vout`, `lt_trim` and `lt_ctrl` are their schematics with estimated wire loads and junction areas. signoff prints such rows as "on the schematic" because not every block is drawn. Limits are the specification's, and the project's own rows hold the guards, the residual, the restarts and the model's trim reach. The datasheet, `doc/datasheet.md`, holds the same table with the source of each figure, the noise estimates and the plots.
+Every figure below comes from `signoff run signoff/lowtide.toml` in a clean clone, the run that `make test` makes in CI, here a clean clone of commit `fa29562` (18 min 5 s, `SIGNOFF PASS` on all four configurations). In every bench `lt_core`, `lt_amp` and `lt_start` are their extracted layouts (Magic, capacitance only), and `lt_vout`, `lt_trim` and `lt_ctrl` are their schematics with estimated wire loads and junction areas. signoff prints such rows as "on the schematic" because not every block is drawn. Limits are the specification's, and the project's own rows hold the guards, the residual, the restarts and the model's trim reach. The datasheet, `doc/datasheet.md`, holds the same table with the source of each figure, the noise estimates and the plots.
 
 | Figure | Limit | Result, worst case | Where | Run |
 |---|---|---|---|---|
@@ -34,8 +34,8 @@ Every figure below comes from `signoff run signoff/lowtide.toml` in a clean clon
 | Vref at ready against its settled value | at most 0.5 % | 9.6e-7 % | slow_cold | `powerup` |
 | Start-up circuit current after ready | at most 2 nA | 0.0125 nA | fast_hot | `powerup` |
 | Residual input offset after calibration | at most 0.35 mV (one step) | 0.019 mV, code 17 at every corner | slow_cold | `powerup` |
-| Core start-up after the supply crosses 1.62 V, logic in reset | at most 500 us | 80.5 us | slow_cold, 20 us ramp, C1 at half supply | `startup` |
-| Loop phase margin, Miller capacitor connected | at least 50 deg | 73.1 deg (77.0 typical, 80.2 slow_cold) | fast_hot | `loop` |
+| Core start-up after the supply crosses 1.62 V, logic in reset | at most 500 us | 81.5 us | slow_cold, 20 us ramp, C1 at half supply | `startup` |
+| Loop phase margin, Miller capacitor connected | at least 50 deg | 72.2 deg (76.1 typical, 79.4 slow_cold) | fast_hot | `loop` |
 | Vref spread after calibration, sigma over mean of 20 seeds | at most 0.667 % (3 sigma 2 %) | 0.354 % | typical, mismatch | `trim` |
 | Vref spread before calibration | printed only | 1.088 % | typical, mismatch | `trim` |
 | Temperature coefficient after calibration, 0 to 70 C, resistor TC restored | at most 60 ppm/C | 18.3 ppm/C (17.8 at slow_cold) | fast_hot | `tempco` |
@@ -43,22 +43,22 @@ Every figure below comes from `signoff run signoff/lowtide.toml` in a clean clon
 | Temperature coefficient over 10 mismatch samples, each calibrated | at most 60 ppm/C | 27.7 ppm/C (11.1 at best) | typical, mismatch | `tempco` |
 | Trim step drift over 0 to 70 C | at most 2 % | 1.09 % | fast_hot | `trimstep` |
 | Vref change over 1.62 to 1.98 V | at most 3 mV | 1.20 mV | slow_cold | `line` |
-| Supply rejection at 1 kHz (stretch) | at least 40 dB | 39.5 dB, missed (45.2 typical, 48.5 fast_hot) | slow_cold | `psrr` |
+| Supply rejection at 1 kHz (stretch), code 10000 | at least 40 dB | 40.5 dB (47.8 typical, 52.2 fast_hot) | slow_cold | `psrr` |
 | Unknown outputs of the logic after reset | 0 | 0 | Icarus | `logic` |
 | Failed checks of the logic testbench around the model | 0 | 0 | Icarus | `logic` |
-| Model against transistors, settled Vref | at most 3 mV | 0.029 mV, code 17 in both at every corner | fast_hot | `model` |
+| Model against transistors, settled Vref | at most 3 mV | 0.028 mV, code 17 in both at every corner | fast_hot | `model` |
 | Model's trim reach below and above code 10000 | at least 5 mV | 5.24 mV | slow_cold | `model` |
 | Routing, DRC and antenna violations of `lt_cal` | 0 | 0 | sky130_fd_sc_hd | `flow` |
 | Setup and hold slack of `lt_cal`, 5 % derate | at least 0 ns | 4997.7 and 0.194 ns | slow and fast Liberty | `flow` |
 | Vref after a dip to 0.6 V for 50 us | 1.14 to 1.26 V | 1.2197 to 1.2265 V | every corner | `repower` |
 | Ready after the supply rises again | at most 2 ms | 0.988 ms | typical | `repower` |
-| Core start-up after a 1 ms fall to 0 V and 200 us low | at most 500 us | 73.2 us | slow_cold | `discharge` |
+| Core start-up after a 1 ms fall to 0 V and 200 us low | at most 500 us | 73.6 us | slow_cold | `discharge` |
 | Core current and Vref 1 ms after release from `vg` = 0.05 V | 0.7 to 1.4 of VT ln 8 / R1, 1.1 to 1.35 V | 1.032, 1.2158 V | fast_hot | `latch` |
 | Largest node excursion beyond the rails, every transient | at most 0.3 V | 0.089 V | fast_hot, C1 at half supply | `powerup`, `startup` |
 
-Over fixed-seed mismatch samples at slow_cold and fast_hot (the 20 us ramp with C1 at half supply, five power-ups and ten start-ups a corner), Vref settled at 1.2133 to 1.2378 V, ready came 0.985 to 0.989 ms after the crossing, the residual stayed at or below 0.214 mV, and the core started within 86.0 us. The 20 calibrated codes at typical span 9 to 22. The guard rows (drop across R1 over VT ln 8 between 0.7 and 1.4, Vref between 1.1 and 1.35 V) hold in every run of `startup`, `loop`, `line`, `psrr`, `latch` and `discharge`.
+Over fixed-seed mismatch samples at slow_cold and fast_hot (the 20 us ramp with C1 at half supply, five power-ups and ten start-ups a corner), Vref settled at 1.2133 to 1.2378 V, ready came 0.985 to 0.989 ms after the crossing, the residual stayed at or below 0.214 mV, and the core started within 86.7 us. The 20 calibrated codes at typical span 9 to 22. The guard rows (drop across R1 over VT ln 8 between 0.7 and 1.4, Vref between 1.1 and 1.35 V) hold in every run of `startup`, `loop`, `line`, `psrr`, `latch` and `discharge`.
 
-The supply current at fast_hot is above 400 nA: 418.8 nA in CI and 468.8 nA with the resistor temperature coefficient restored (`tc_effect` in `bench/records.toml`, `doc/notes/resistor_tc.md`). The specification binds the supply current at typical only, where it is 311.1 nA.
+The supply rejection at 1 kHz is met at code 10000 only. At slow_cold a part calibrated to code 10110 rejects 36.6 dB, and this stays on the pending list (`doc/notes/psrr.md`). The supply current at fast_hot is above 400 nA: 418.8 nA in CI and 468.8 nA with the resistor temperature coefficient restored (`tc_effect` in `bench/records.toml`, `doc/notes/resistor_tc.md`). The specification binds the supply current at typical only, where it is 311.1 nA.
 
 Four planted faults run in every `signoff run`, each a patch in `tests/faults/` applied to a copy of the project:
 

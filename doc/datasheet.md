@@ -44,7 +44,7 @@ The IP is two parts that you place side by side. The analog macro `lowtide` hold
 
 ## Characteristics
 
-The corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 70 C, resistors and capacitors low). Every limit is the specification's, and rows marked "own" are the project's. In the Source column, "extraction" means that `lt_core`, `lt_amp` and `lt_start` are simulated from their extracted layouts (Magic, capacitance only) while `lt_vout`, `lt_trim` and `lt_ctrl` stay schematics with estimated wire loads and junction areas. The run is the bench of `signoff run signoff/lowtide.toml` named in the last column, from the CI run in a clean clone of commit `64021b3` (`.ci/run`, which ended with `SIGNOFF PASS lowtide`). `tc_effect` is a command of `bench/records.toml`, run outside CI at each corner.
+The corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 70 C, resistors and capacitors low). Every limit is the specification's, and rows marked "own" are the project's. In the Source column, "extraction" means that `lt_core`, `lt_amp` and `lt_start` are simulated from their extracted layouts (Magic, capacitance only) while `lt_vout`, `lt_trim` and `lt_ctrl` stay schematics with estimated wire loads and junction areas. The run is the bench of `signoff run signoff/lowtide.toml` named in the last column, from the CI run in a clean clone of commit `fa29562` (`.ci/run`, which ended with `SIGNOFF PASS lowtide`). `tc_effect` is a command of `bench/records.toml`, run outside CI at each corner.
 
 | Figure | Limit | Worst case | Corner | Source | Run |
 |---|---|---|---|---|---|
@@ -56,8 +56,8 @@ The corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, resistors
 | `vref` at `ready` against its settled value | at most 0.5 % | 9.6e-7 % | slow_cold | extraction | `powerup` |
 | Start-up circuit current after `ready` | at most 2 nA | 0.0125 nA | fast_hot | extraction | `powerup` |
 | Residual input offset after calibration (own) | at most 0.35 mV | 0.019 mV, code 17 at every corner | slow_cold | extraction | `powerup` |
-| Core start-up after the supply crosses 1.62 V | at most 500 us | 80.5 us | slow_cold, 20 us ramp, C1 at half supply | extraction | `startup` |
-| Loop phase margin | at least 50 deg | 73.1 deg | fast_hot | extraction | `loop` |
+| Core start-up after the supply crosses 1.62 V | at most 500 us | 81.5 us | slow_cold, 20 us ramp, C1 at half supply | extraction | `startup` |
+| Loop phase margin | at least 50 deg | 72.2 deg | fast_hot | extraction | `loop` |
 | `vref` spread after calibration, sigma over mean, 20 samples | at most 0.667 % | 0.354 % | typical, mismatch | extraction | `trim` |
 | `vref` spread before calibration | printed only | 1.088 % | typical, mismatch | extraction | `trim` |
 | Temperature coefficient after calibration, 0 to 70 C | at most 60 ppm/C | 18.3 ppm/C | fast_hot | extraction, resistor TC restored | `tempco` |
@@ -65,11 +65,13 @@ The corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, resistors
 | Temperature coefficient over 10 calibrated mismatch samples (own) | at most 60 ppm/C | 27.7 ppm/C | typical, mismatch | extraction, resistor TC restored | `tempco` |
 | Trim step drift over 0 to 70 C (own) | at most 2 % | 1.09 % | fast_hot | extraction, resistor TC restored | `trimstep` |
 | `vref` change over 1.62 to 1.98 V | at most 3 mV | 1.20 mV | slow_cold | extraction | `line` |
-| Supply rejection at 1 kHz (stretch) | at least 40 dB | 39.5 dB, missed | slow_cold | extraction | `psrr` |
+| Supply rejection at 1 kHz (stretch), code 10000 | at least 40 dB | 40.5 dB | slow_cold | extraction | `psrr` |
+| The same at the calibrated codes 01001 and 10110 (stretch) | at least 40 dB | 36.6 dB, missed | slow_cold, code 10110 | extraction | `psrr` in `bench/records.toml` |
+| `vref` change over 1.62 to 1.98 V at codes 00000 and 11111 (own) | at most 3 mV | 2.03 mV | slow_cold, code 11111 | extraction | `line` in `bench/records.toml` |
 | `vref` after a dip to 0.6 V for 50 us (own) | 1.14 to 1.26 V | 1.2197 to 1.2265 V | every corner | extraction | `repower` |
-| Core start-up after a 1 ms fall to 0 V (own) | at most 500 us | 73.2 us | slow_cold | extraction | `discharge` |
+| Core start-up after a 1 ms fall to 0 V (own) | at most 500 us | 73.6 us | slow_cold | extraction | `discharge` |
 | Largest node excursion beyond the rails (own) | at most 0.3 V | 0.089 V | fast_hot | extraction | `powerup`, `startup` |
-| Model against transistors, settled `vref` | at most 3 mV | 0.029 mV | fast_hot | model and extraction, resistor TC restored | `model` |
+| Model against transistors, settled `vref` | at most 3 mV | 0.028 mV | fast_hot | model and extraction, resistor TC restored | `model` |
 | Model trim reach below and above code 10000 (own) | at least 5 mV | 5.24 mV | slow_cold | model | `model` |
 | Failed checks of the logic testbench | 0 | 0 | | RTL and model | `logic` |
 | Unknown outputs of the logic after reset | 0 | 0 | | RTL | `logic` |
@@ -79,9 +81,11 @@ The corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, resistors
 
 The supply current at fast_hot is above 400 nA: 418.8 nA in CI, and 468.8 nA with the resistor temperature coefficient restored, which is the better estimate of silicon. The specification binds the supply current at typical only, where it is 311.1 nA. The currents scale with temperature over R, so budget 470 nA for a hot, fast part.
 
+The supply rejection at 1 kHz is held at code 10000 in CI, where the two sides of the trim DAC carry equal currents and a supply dependence of its reference current cancels. Away from mid-scale it does not. At slow_cold a part that calibrates to code 10110, the top of the spread seen over mismatch, rejects 36.6 dB at 1 kHz, and 40.8 dB at code 01001. The line regulation stays within 2.03 mV at either end of the trim range.
+
 The resistor temperature coefficient is restored only in the rows marked so. The other rows at 0 C and 70 C are computed with the resistors at their 25 C value, and the next section gives their error.
 
-Over fixed-seed mismatch samples at slow_cold and fast_hot (five power-ups and ten start-ups a corner, 20 us ramp, C1 at half supply), `vref` settled at 1.2133 to 1.2378 V, `ready` came 0.985 to 0.989 ms after the crossing, the residual stayed at or below 0.214 mV and the core started within 86.0 us. The 20 calibrated codes at typical span 9 to 22.
+Over fixed-seed mismatch samples at slow_cold and fast_hot (five power-ups and ten start-ups a corner, 20 us ramp, C1 at half supply), `vref` settled at 1.2133 to 1.2378 V, `ready` came 0.985 to 0.989 ms after the crossing, the residual stayed at or below 0.214 mV and the core started within 86.7 us. The 20 calibrated codes at typical span 9 to 22.
 
 ## Power-up and calibration
 
@@ -95,7 +99,7 @@ The clock must run from power-up, and `rst_n` is released by the chip's power-on
 | Reclose | 32 | `cal` low, loop closed on the final code |
 | Ready | held | `ready` high, code held, clock gated |
 
-`ready` rises on the 94th clock edge after the later of the `core_ok` rise and the `rst_n` release. The core starts within 80.5 us after the supply crosses 1.62 V, and `ready` follows about 0.99 ms after the crossing. While `cal` is high, the trim DAC adds half a step to the comparison, so the code found is the one nearest to the null and the residual is about half a step (0.18 mV at the input, 1.9 mV at `vref`) at most. Any release of `rst_n` calibrates again.
+`ready` rises on the 94th clock edge after the later of the `core_ok` rise and the `rst_n` release. The core starts within 81.5 us after the supply crosses 1.62 V, and `ready` follows about 0.99 ms after the crossing. While `cal` is high, the trim DAC adds half a step to the comparison, so the code found is the one nearest to the null and the residual is about half a step (0.18 mV at the input, 1.9 mV at `vref`) at most. Any release of `rst_n` calibrates again.
 
 The comparator must settle within four periods (40 us) after `cal` rises. The logic testbench shows the right code with a comparator delay of 39 us, and code 00000 with 41 us.
 
@@ -109,9 +113,9 @@ The noise figures are estimates from ngspice's `.noise` at one operating point. 
 | Output noise density at 1 kHz | 4.88 uV/rtHz | 4.89 uV/rtHz | 4.93 uV/rtHz |
 | Output noise density at 100 kHz | 126 nV/rtHz | 95 nV/rtHz | 178 nV/rtHz |
 | Output noise, 0.1 to 10 Hz | 107 uV rms | 103 uV rms | 113 uV rms |
-| Output noise, 10 Hz to 100 kHz | 520 uV rms | 469 uV rms | 591 uV rms |
-| Comparator noise at the input during calibration, 0.1 Hz to 12.5 kHz | 41.7 uV rms | 41.7 uV rms | 42.0 uV rms |
-| Chance that noise flips the last decision at the nominal residual | 8e-5 | 2e-5 | 5e-6 |
+| Output noise, 10 Hz to 100 kHz | 523 uV rms | 471 uV rms | 595 uV rms |
+| Comparator noise at the input during calibration, 0.1 Hz to 12.5 kHz | 41.4 uV rms | 41.6 uV rms | 41.7 uV rms |
+| Chance that noise flips the last decision at the nominal residual | 7e-5 | 2e-5 | 5e-6 |
 
 The error amplifier's input pair gives most of the output noise (87 % of the power from 0.1 to 10 Hz, mostly flicker noise), and the loop refers it to `vref` with the same gain of about 11 that it gives the offset. If your load needs less noise above a few hundred hertz, add capacitance on `vref`, which forms a low-pass filter with its source resistance of about 15 MOhm (about 1 kHz with 10 pF), or buffer it. This was not simulated.
 
@@ -125,10 +129,10 @@ ngspice keeps the body of `res_xhigh_po` at its 25 C value at every temperature.
 |---|---|---|---|
 | Supply current after `ready` | fast_hot | 418.8 nA | 468.8 nA |
 | | slow_cold | 244.3 nA | 228.1 nA |
-| Core start-up time | fast_hot | 51.1 us | 45.8 us |
-| | slow_cold | 80.5 us | 84.8 us |
-| Phase margin | fast_hot | 73.1 deg | 72.4 deg |
-| | slow_cold | 80.2 deg | 80.6 deg |
+| Core start-up time | fast_hot | 50.8 us | 45.1 us |
+| | slow_cold | 81.5 us | 85.0 us |
+| Phase margin | fast_hot | 72.2 deg | 71.5 deg |
+| | slow_cold | 79.4 deg | 79.8 deg |
 | Settled `vref` | fast_hot | 1.2197 V | 1.2227 V |
 | | slow_cold | 1.2265 V | 1.2251 V |
 

@@ -16,3 +16,5 @@ An earlier measurement of the first circuit gave 5 min 53 s and 39 min of CPU, a
 
 The model, the logic testbench around it and the OpenROAD flow of `lt_cal` added three benches and two faults. A clean clone of commit `64021b3` then took 17 min 11 s of wall time and 103 min 12 s of user CPU time (6192 s) under `/usr/bin/time -v .ci/run`, with an empty home folder and nothing else running. The spec check of `signoff/lowtide.toml` took 12 min 52 s (52 rows) and its fault check 3 min 27 s (three faults, each rerunning the benches of the row that catches it). The `model` bench runs about 2.5 min at each corner in parallel with the others, and the `flow` bench about 1.5 min.
 
+After the trim DAC's cascodes moved to `vb`, a clean clone of commit `fa29562` took 18 min 5 s of wall time and 100 min 53 s of user CPU time (6053 s), with short `signoff sim` runs of the noise and resistor-coefficient records running beside it for part of the time.
+

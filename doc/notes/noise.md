@@ -14,8 +14,8 @@ The `noise` bench closes the loop at code 10000 and finds its operating point as
 | Spot noise at 1 kHz | 4.88 µV/√Hz | 4.89 µV/√Hz | 4.93 µV/√Hz |
 | Spot noise at 100 kHz | 126 nV/√Hz | 95 nV/√Hz | 178 nV/√Hz |
 | Integrated, 0.1 to 10 Hz | 107.0 µV rms | 103.0 µV rms | 113.3 µV rms |
-| Integrated, 10 Hz to 100 kHz | 519.8 µV rms | 468.6 µV rms | 590.8 µV rms |
-| Integrated, 10 Hz to 100 kHz, resistor bodies silent | 484.3 µV rms | 436.6 µV rms | 550.8 µV rms |
+| Integrated, 10 Hz to 100 kHz | 523.3 µV rms | 471.4 µV rms | 595.5 µV rms |
+| Integrated, 10 Hz to 100 kHz, resistor bodies silent | 487.6 µV rms | 439.2 µV rms | 555.1 µV rms |
 | Guard: drop across R1 over VT ln 8 | 1.035 | 1.037 | 1.032 |
 | Guard: `vref` | 1.2211 V | 1.2228 V | 1.2158 V |
 
@@ -55,17 +55,17 @@ The noise of `vg` at the moment the hold opens is frozen for the decision. The b
 |---|---|---|---|
 | Open-loop gain at 0.1 Hz | 85.2 dB | 84.1 dB | 85.9 dB |
 | First pole | 633 Hz | 606 Hz | 718 Hz |
-| Input-referred noise, 0.1 Hz to 12.5 kHz | 41.7 µV rms | 41.7 µV rms | 42.0 µV rms |
-| Input-referred noise, 10 Hz to 12.5 kHz | 40.6 µV rms | 40.6 µV rms | 40.7 µV rms |
-| Input-referred density at 1 kHz | 397 nV/√Hz | 394 nV/√Hz | 405 nV/√Hz |
+| Input-referred noise, 0.1 Hz to 12.5 kHz | 41.4 µV rms | 41.6 µV rms | 41.7 µV rms |
+| Input-referred noise, 10 Hz to 12.5 kHz | 40.2 µV rms | 40.5 µV rms | 40.3 µV rms |
+| Input-referred density at 1 kHz | 397 nV/√Hz | 394 nV/√Hz | 404 nV/√Hz |
 | Frozen `vg`, referred to the input | 0.27 µV rms | 0.29 µV rms | 0.29 µV rms |
 | One code step at the input | 364 µV | 353 µV | 375 µV |
 | Closed-loop residual at code 10001 | 10.5 µV | −19.3 µV | −6.2 µV |
 | Distance of the last decision from its threshold | 158 µV | 173 µV | 185 µV |
-| Chance that noise flips the last decision | 8e-5 | 2e-5 | 5e-6 |
+| Chance that noise flips the last decision | 7e-5 | 2e-5 | 5e-6 |
 | The same, averaged over a residual spread evenly within half a step | 9.1 % | 9.4 % | 8.9 % |
 
-The input-referred noise of about 42 µV rms is within the 30 to 50 µV that the design review expected, and about a quarter of half a step (182 µV at typical). The input pair gives 90 % of its power, the rest of `lt_amp` 8 % and the trim DAC 2 % (`sources_window.txt`). The step is 4 to 7 % larger than the closed-loop step that the `trimstep` command gives in the trim DAC note (0.341 to 0.350 mV), which checks the servo's scaling to the input. Here the amplifier is open with the half-step unit on, and fast_hot runs without the resistor TC.
+The input-referred noise of about 41.5 µV rms is within the 30 to 50 µV that the design review expected, and about a quarter of half a step (182 µV at typical). The input pair gives 90 % of its power, the rest of `lt_amp` 8 % and the trim DAC 2 % (`sources_window.txt`). The step is 4 to 7 % larger than the closed-loop step that the `trimstep` command gives in the trim DAC note (0.341 to 0.350 mV), which checks the servo's scaling to the input. Here the amplifier is open with the half-step unit on, and fast_hot runs without the resistor TC.
 
 The distance of the last decision from its threshold is half a step minus the residual, less 14 µV at typical. The 14 µV is the input that moves `aout` from its closed-loop level (about `vg`) to half the supply, 0.25 V over a gain of 18,000.
 
@@ -76,6 +76,8 @@ The chance that noise flips the last decision is P = Q(d/σ), where d is the dec
 At the nominal residual the last decision sits 3.8σ to 4.4σ from its threshold, so noise flips it with a chance of 1e-4 or less. Over mismatch the residual spreads evenly within half a step h of zero, and d = h − |r|. The average of Q((h − |r|)/σ) over that spread is (σ/h)·(a·Q(a) + (1 − e^(−a²/2))/√(2π)) with a = h/σ, which is 9 % at every corner. A flip happens only where d is a few σ or less, and the code it picks then leaves a residual of h + d instead of h − d. A decision more than 3σ from its threshold flips with a chance under 0.14 %, so a flipped part ends within h + 3σ (about 0.31 mV at typical) of zero, inside the one-step limit of the residual rows (0.35 mV). An earlier decision that flips cannot be undone by the later bits, but it too flips only close to its threshold, and the search then ends at the nearest code on the wrong side, about as far from zero.
 
 ## Commands
+
+The figures above were made after the trim DAC's cascodes moved to `vb`, with these commands:
 
 ```
 signoff sim -j 1 bench/records.toml noise --corner typical --out build/analysis/noise_typical

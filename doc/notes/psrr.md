@@ -71,3 +71,17 @@ The change costs 0.8 to 0.9 deg of phase margin at every corner, against a limit
 Note that the margin over 40 dB at slow_cold is 0.49 dB, and that it rests on parasitic overlap capacitance in a block that has no layout yet. The wiring of a drawn `lt_trim` will add coupling to `va` and `vb` of its own, and the figure must be checked again on the extraction. A variant with only `XMK4` on `vb` was also tried in ngspice. At slow_cold its operating point settled with `itn` at 1.34 V and `nref` at 0.11 V, a false state of the DAC reference that the bench's seeds did not prevent, so the full set was kept.
 
 Verdict: meets `psrr_1khz` at the three corners run, and adopted. The copy did not run `trim`, `powerup`, `repower`, `trimstep`, `tempco`, `model`, `latch`, `discharge`, the noise bench, the crossing corners or the planted faults. After adoption the whole of `.ci/run` ran them at the three corners, and the crossing corners were not run again.
+
+## Away from code 10000
+
+The `psrr` bench holds code 10000, where both sides of the DAC carry 16 units. A supply dependence of the DAC's reference current is then common mode and the amplifier's load rejects it. At any other code it is not. The `line` and `psrr` decks take the held code as the parameter `code`, and `bench/records.toml` runs them at other codes, with the cascodes on `vb`:
+
+| Bench | Code | typical | slow_cold | fast_hot |
+|---|---|---|---|---|
+| `psrr` at 1 kHz | 01001 | 45.9 dB | 40.8 dB | 48.5 dB |
+| | 10110 | 41.1 dB | 36.6 dB | 44.4 dB |
+| `line`, 1.62 to 1.98 V | 00000 | 0.65 mV | 0.61 mV | 0.60 mV |
+| | 11111 | 1.88 mV | 2.03 mV | 1.97 mV |
+
+Codes 01001 and 10110 are the ends of the calibrated spread over the 20 `trim` samples at typical. The line regulation stays inside its 3 mV at both ends of the range, but the stretch figure of 40 dB is missed at slow_cold for parts that calibrate above mid-scale. With code 00000 held, the `psrr` operating point settled in a false state (`vref` 1.32 V, drop ratio 1.24) that its guards did not catch, so that code is not in the record. A deck with fixed resistors to code 00000 gave 35.0 dB at slow_cold at the right working point (`vref` 1.162 V). These came from `signoff sim bench/records.toml psrr --corner NAME` and `signoff sim bench/records.toml line --corner NAME`.
+

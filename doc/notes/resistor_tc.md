@@ -14,7 +14,7 @@ The `tc_effect` command (in `bench/records.toml`, run outside CI) takes the sign
 | `startup` | 20 µs ramp, C1 starting at half supply, logic in reset | core start-up time after the supply crosses 1.62 V |
 | `powerup` | 20 µs ramp, C1 starting at zero, logic running | supply current after ready |
 
-Both power-ups calibrate to code 17 at every corner. Every run passes the guards of the working point (drop across R1 over VT ln 8 within 0.7 to 1.4, `vref` within 1.1 to 1.35 V). The runs use the extracted `lt_core`, `lt_amp` and `lt_start` (capacitance only) and the schematics of the other blocks, without mismatch. The figures as CI runs them agree with the CI benches (418.8 nA, 80.5 µs and 73.1 deg at the corners), so the two runs differ only in the resistors.
+Both power-ups calibrate to code 17 at every corner. Every run passes the guards of the working point (drop across R1 over VT ln 8 within 0.7 to 1.4, `vref` within 1.1 to 1.35 V). The runs use the extracted `lt_core`, `lt_amp` and `lt_start` (capacitance only) and the schematics of the other blocks, without mismatch. The figures as CI runs them agree with the CI benches (418.8 nA, 81.5 µs and 72.2 deg at the corners), so the two runs differ only in the resistors.
 
 ## Results
 
@@ -25,15 +25,15 @@ The restore takes tc1 = −1.47e-3 − 5e-7 × Rs at the corner's sheet resistan
 | Supply current after ready | fast_hot (70 C) | 418.8 nA | 468.8 nA | +11.9 % |
 | | slow_cold (0 C) | 244.3 nA | 228.1 nA | −6.6 % |
 | | typical (27 C) | 311.1 nA | 312.7 nA | +0.5 % |
-| Core start-up time | fast_hot | 51.1 µs | 45.8 µs | −5.4 µs |
-| | slow_cold | 80.5 µs | 84.8 µs | +4.2 µs |
-| | typical | 67.6 µs | 67.4 µs | −0.3 µs |
-| Phase margin | fast_hot | 73.10 deg | 72.37 deg | −0.73 deg |
-| | slow_cold | 80.23 deg | 80.56 deg | +0.33 deg |
-| | typical | 76.96 deg | 76.94 deg | −0.03 deg |
-| Unity-gain frequency | fast_hot | 12.13 kHz | 13.08 kHz | +7.9 % |
-| | slow_cold | 7.96 kHz | 7.61 kHz | −4.5 % |
-| | typical | 9.81 kHz | 9.84 kHz | +0.4 % |
+| Core start-up time | fast_hot | 50.8 µs | 45.1 µs | −5.7 µs |
+| | slow_cold | 81.5 µs | 85.0 µs | +3.5 µs |
+| | typical | 67.4 µs | 67.1 µs | −0.3 µs |
+| Phase margin | fast_hot | 72.17 deg | 71.46 deg | −0.71 deg |
+| | slow_cold | 79.43 deg | 79.75 deg | +0.32 deg |
+| | typical | 76.10 deg | 76.07 deg | −0.03 deg |
+| Unity-gain frequency | fast_hot | 12.13 kHz | 13.09 kHz | +7.9 % |
+| | slow_cold | 7.97 kHz | 7.61 kHz | −4.5 % |
+| | typical | 9.81 kHz | 9.85 kHz | +0.4 % |
 | Settled `vref` after calibration | fast_hot | 1.2197 V | 1.2227 V | +3.0 mV |
 | | slow_cold | 1.2265 V | 1.2251 V | −1.4 mV |
 
@@ -51,6 +51,8 @@ The supply current at the corners is the exception, and the datasheet quotes it 
 The heads of each strip (tc1 = −4.3e-4) are not restored, and at 184 Ω of a 315 kΩ strip they do not matter.
 
 ## Commands
+
+The figures above were made after the trim DAC's cascodes moved to `vb`, with these commands:
 
 ```
 signoff sim -j 1 bench/records.toml tc_effect --corner fast_hot --out build/analysis/tc_effect_fast_hot
