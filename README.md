@@ -24,7 +24,7 @@ Lowtide is an always-on 1.2 V class bandgap reference for SKY130 that draws abou
 
 ## Results
 
-Every figure below comes from `signoff run signoff/lowtide.toml` in a clean clone, the run that `make test` makes in CI, here a clean clone of commit `fa29562` (18 min 5 s, `SIGNOFF PASS` on all four configurations). In every bench `lt_core`, `lt_amp` and `lt_start` are their extracted layouts (Magic, capacitance only), and `lt_vout`, `lt_trim` and `lt_ctrl` are their schematics with estimated wire loads and junction areas. signoff prints such rows as "on the schematic" because not every block is drawn. Limits are the specification's, and the project's own rows hold the guards, the residual, the restarts and the model's trim reach. The datasheet, `doc/datasheet.md`, holds the same table with the source of each figure, the noise estimates and the plots.
+Every figure below comes from `signoff run signoff/lowtide.toml` in a clean clone, the run that `make test` makes in CI, here a clean clone of commit `fa29562` (18 min 5 s, `SIGNOFF PASS` on all four configurations). In every bench `lt_core`, `lt_amp` and `lt_start` are their extracted layouts (Magic, capacitance only), and `lt_vout`, `lt_trim` and `lt_ctrl` are their schematics with estimated wire loads and junction areas. signoff prints such rows as "on the schematic" because not every block is drawn. The model's rows compare the real-number model with that same netlist, the logic rows come from the RTL and the model in Icarus, and the flow rows from the routed layout of `lt_cal`. Limits are the specification's, and the project's own rows hold the guards, the residual, the restarts and the model's trim reach. The datasheet, `doc/datasheet.md`, holds the same table with the source of each figure, the noise estimates and the plots.
 
 | Figure | Limit | Result, worst case | Where | Run |
 |---|---|---|---|---|

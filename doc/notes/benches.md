@@ -15,3 +15,7 @@ The start-up block's leakage returns through `vss_start`, not `vdd_start`, becau
 ## Start-up time and a dead core
 
 A core that stays dead also settles, at a few picoamperes, so a start-up time measured against its own settled value passes. `measure.py startup` prints no start-up time when the settled drop across R1 is outside 0.7 to 1.4 times VT ln 8, and the guard rows fail. The planted fault `startup_feedback_on_vg` shows it at every corner (drop ratio near 1e-4).
+
+## Held code in the line and supply-rejection decks
+
+`line` and `psrr` take the held trim code as the parameter `code`, and each logic output is a B source of `v(vdd)` times its bit, through 5 kOhm. The first version wrote the bit as `v=v(vdd)*{floor(code/8)-2*floor(code/16)}`, and ngspice put the brace's terms into the expression without parentheses, so bit 3 at code 10000 read 1.8 × 2 − 2 × 1 = 1.6 V and the deck ran at code 11111 (32.1 dB at slow_cold). Each brace is now wrapped in parentheses, and at code 10000 both decks give exactly their earlier figures (40.49 dB and 1.20 mV at slow_cold).

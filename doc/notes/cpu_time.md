@@ -18,3 +18,4 @@ The model, the logic testbench around it and the OpenROAD flow of `lt_cal` added
 
 After the trim DAC's cascodes moved to `vb`, a clean clone of commit `fa29562` took 18 min 5 s of wall time and 100 min 53 s of user CPU time (6053 s), with short `signoff sim` runs of the noise and resistor-coefficient records running beside it for part of the time.
 
+A clean clone of commit `a0dc05a`, whose line and supply-rejection decks take the held code as a parameter, took 17 min 1 s of wall time and 97 min 37 s of user CPU time (5857 s) on an otherwise idle machine, and gave the same figures to within 1e-9.
