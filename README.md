@@ -65,7 +65,7 @@ Four planted faults run in every `signoff run`, each a patch in `tests/faults/` 
 | Fault | Slip | Caught by |
 |---|---|---|
 | `startup_feedback_on_vg` | the start-up feedback device's gate on `vg` instead of `nbias`, in schematic and layout | row `startup_guard_current` |
-| `trim_msb_eight_units` | the trim DAC's top bit built with eight units instead of sixteen | row `model_trim_reach` (the model's reach falls to 2.84 to 2.89 mV) |
+| `trim_msb_eight_units` | the trim DAC's top bit built with eight units instead of sixteen | row `model_trim_reach` (the model's reach falls to 2.83 to 2.89 mV) |
 | `lt_cal_cmp_polarity` | the calibration logic keeps the bit under test on the wrong sign of `cmp` | row `logic_bench` (78 failed checks) |
 | `lt_core_q1_unit_on_q8` | one Q1 unit of the drawn pnp array wired to Q8 | LVS of `signoff/lt_core.toml` |
 
