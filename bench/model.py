@@ -97,15 +97,20 @@ def trim_reach(parameters):
     return min(weights[4], sum(weights[:4]))
 
 
-def transistor_run(folder, settings, netlist):
-    """Power up with the logic and the resistor TC restored, and return the power-up figures."""
+def restored_run(folder, settings, netlist, bench):
+    """Run a bench deck on the 20 us ramp with C1 empty and the resistor TC restored at the corner."""
     scaled, count = restore_tc.restore(netlist, float(settings["temp"]), settings["sheet"])
     if count == 0:
         raise ModelError("the netlist holds no res_xhigh_po")
-    (folder / "cells_powerup.spice").write_text(scaled)
-    tempco.simulate(folder, "powerup", [f'.include "{settings["header"]}"', '.include "cells_powerup.spice"',
-                                        tempco.top_level(), tempco.deck_body(ROOT / "bench/powerup.sp", []),
-                                        f".param tramp={TRAMP:g} cstart=0", f".param vdd={settings['vdd']}"])
+    (folder / f"cells_{bench}.spice").write_text(scaled)
+    tempco.simulate(folder, bench, [f'.include "{settings["header"]}"', f'.include "cells_{bench}.spice"',
+                                    tempco.top_level(), tempco.deck_body(ROOT / f"bench/{bench}.sp", []),
+                                    f".param tramp={TRAMP:g} cstart=0", f".param vdd={settings['vdd']}"])
+
+
+def transistor_run(folder, settings, netlist):
+    """Power up with the logic and the resistor TC restored, and return the power-up figures."""
+    restored_run(folder, settings, netlist, "powerup")
     data = measure.read_wrdata(folder / "powerup.txt", measure.POWERUP_COLUMNS)
     figures = measure.measure_powerup(data, TRAMP, float(settings["vdd"]))
     if "t_ready_ms" not in figures:
@@ -115,11 +120,7 @@ def transistor_run(folder, settings, netlist):
 
 def startup_run(folder, settings, netlist):
     """Core start-up time after the supply crosses 1.62 V, logic held in reset, resistor TC restored."""
-    scaled, _ = restore_tc.restore(netlist, float(settings["temp"]), settings["sheet"])
-    (folder / "cells_startup.spice").write_text(scaled)
-    tempco.simulate(folder, "startup", [f'.include "{settings["header"]}"', '.include "cells_startup.spice"',
-                                        tempco.top_level(), tempco.deck_body(ROOT / "bench/startup.sp", []),
-                                        f".param tramp={TRAMP:g} cstart=0", f".param vdd={settings['vdd']}"])
+    restored_run(folder, settings, netlist, "startup")
     data = measure.read_wrdata(folder / "startup.txt", measure.STARTUP_COLUMNS)
     figures = measure.measure_startup(data, TRAMP, float(settings["vdd"]), 1.0)
     if "t_start_us" not in figures:
