@@ -11,7 +11,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import restore_tc  # noqa: E402
-import tempco  # noqa: E402
+import deckrun  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 T0 = 27.0
@@ -103,8 +103,8 @@ def restored_run(folder, settings, netlist, bench):
     if count == 0:
         raise ModelError("the netlist holds no res_xhigh_po")
     (folder / f"cells_{bench}.spice").write_text(scaled)
-    tempco.simulate(folder, bench, [f'.include "{settings["header"]}"', f'.include "cells_{bench}.spice"',
-                                    tempco.top_level(), tempco.deck_body(ROOT / f"bench/{bench}.sp", []),
+    deckrun.simulate(folder, bench, [f'.include "{settings["header"]}"', f'.include "cells_{bench}.spice"',
+                                    deckrun.top_level(), deckrun.deck_body(ROOT / f"bench/{bench}.sp", []),
                                     f".param tramp={TRAMP:g} cstart=0", f".param vdd={settings['vdd']}"])
 
 
@@ -217,7 +217,7 @@ def model_run(folder, parameters, vdd, temperature):
 
 
 def main():
-    settings = tempco.environment()
+    settings = deckrun.environment()
     folder = Path(settings["dir"])
     netlist = Path(settings["netlist"]).read_text()
     corner_temp = round(float(settings["temp"]))
@@ -231,7 +231,7 @@ def main():
     wanted |= {(corner_temp, MID_CODE, vdd) for vdd in SUPPLIES}
     points, worst = {}, 0.0
     for temperature, code, vdd in sorted(wanted):
-        point = tempco.hold(folder, settings, netlist, temperature, code, None if vdd == corner_vdd else vdd)
+        point = deckrun.hold(folder, settings, netlist, temperature, code, None if vdd == corner_vdd else vdd)
         points[(temperature, code, vdd)] = point
         worst = max(worst, point["excursion"])
         print(f"model: {temperature} C, code {code:2d}, {vdd:g} V: vref {point['vref']:.6f} V, "
@@ -249,7 +249,7 @@ def main():
 
     # Power up the transistors and the model
     transistors = transistor_run(folder, settings, netlist)
-    worst = max(worst, tempco.excursion(folder))
+    worst = max(worst, deckrun.excursion(folder))
     print(f"model: transistors settle at {transistors['vref_v']:.6f} V with code {transistors['code']:.0f}", flush=True)
     model = model_run(folder, parameters, corner_vdd, corner_temp)
     print(f"model: model settles at {model['vref_v']:.6f} V with code {model['code']:.0f}", flush=True)
@@ -270,6 +270,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (ModelError, tempco.TempcoError, measure.MeasurementError, restore_tc.RestoreError, OSError) as error:
+    except (ModelError, deckrun.RunError, measure.MeasurementError, restore_tc.RestoreError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

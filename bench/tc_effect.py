@@ -8,9 +8,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loopgain  # noqa: E402
 import measure  # noqa: E402
 import restore_tc  # noqa: E402
-import tempco  # noqa: E402
+import deckrun  # noqa: E402
 
-ROOT = tempco.ROOT
+ROOT = deckrun.ROOT
 TRAMP = 20e-6
 VARIANTS = ("plain", "restored")
 
@@ -20,7 +20,7 @@ def netlists(settings):
     plain = Path(settings["netlist"]).read_text()
     restored, count = restore_tc.restore(plain, float(settings["temp"]), settings["sheet"])
     if count == 0:
-        raise tempco.TempcoError("the netlist holds no res_xhigh_po")
+        raise deckrun.RunError("the netlist holds no res_xhigh_po")
     return {"plain": plain, "restored": restored}
 
 
@@ -29,25 +29,25 @@ def run(folder, settings, bench, variant, netlist, outputs, params):
     name = f"{bench}_{variant}"
     (folder / f"cells_{name}.spice").write_text(netlist)
     replace = [(f"wrdata {output}", f"wrdata {Path(output).stem}_{variant}.txt") for output in outputs]
-    body = tempco.deck_body(ROOT / f"bench/{bench}.sp", replace)
+    body = deckrun.deck_body(ROOT / f"bench/{bench}.sp", replace)
     print(f"tc_effect: {bench} with the netlist {variant}", flush=True)
-    return tempco.simulate(folder, name, [f'.include "{settings["header"]}"', f'.include "cells_{name}.spice"',
-                                          tempco.top_level(), body, *params, f".param vdd={settings['vdd']}"])
+    return deckrun.simulate(folder, name, [f'.include "{settings["header"]}"', f'.include "cells_{name}.spice"',
+                                          deckrun.top_level(), body, *params, f".param vdd={settings['vdd']}"])
 
 
 def check_guards(what, vref, ratio=None):
     """Refuse a run whose core sits in the zero or latched state."""
-    low, high = tempco.GUARD_RATIO
+    low, high = deckrun.GUARD_RATIO
     if ratio is not None and not low <= ratio <= high:
-        raise tempco.TempcoError(f"{what}: the drop ratio is {ratio:.3g}, outside {low:g} to {high:g}")
-    low, high = tempco.GUARD_VREF
+        raise deckrun.RunError(f"{what}: the drop ratio is {ratio:.3g}, outside {low:g} to {high:g}")
+    low, high = deckrun.GUARD_VREF
     if not low <= vref <= high:
-        raise tempco.TempcoError(f"{what}: vref is {vref:.4g} V, outside {low:g} to {high:g} V")
+        raise deckrun.RunError(f"{what}: vref is {vref:.4g} V, outside {low:g} to {high:g} V")
 
 
 def loop(folder, settings, variant, netlist):
     log = run(folder, settings, "loop", variant, netlist, ["voltage.txt", "current.txt"], [])
-    check_guards(f"loop, {variant}", tempco.printed(log, "vref_op_v"), tempco.printed(log, "icore_ratio"))
+    check_guards(f"loop, {variant}", deckrun.printed(log, "vref_op_v"), deckrun.printed(log, "icore_ratio"))
     runs = loopgain.read_runs(folder / f"voltage_{variant}.txt", folder / f"current_{variant}.txt")
     margin, unity, _ = loopgain.phase_margin(loopgain.return_ratio(*runs))
     return {"pm_deg": margin, "f_unity_hz": unity}
@@ -60,7 +60,7 @@ def startup(folder, settings, variant, netlist):
     figures = measure.measure_startup(data, TRAMP, float(settings["vdd"]), 1.0)
     check_guards(f"startup, {variant}", figures["vref_end_v"], figures["icore_ratio"])
     if "t_start_us" not in figures:
-        raise tempco.TempcoError(f"startup, {variant}: the core current never settled in its band")
+        raise deckrun.RunError(f"startup, {variant}: the core current never settled in its band")
     return {"t_start_us": figures["t_start_us"]}
 
 
@@ -69,7 +69,7 @@ def powerup(folder, settings, variant, netlist):
     data = measure.read_wrdata(folder / f"powerup_{variant}.txt", measure.POWERUP_COLUMNS)
     figures = measure.measure_powerup(data, TRAMP, float(settings["vdd"]))
     if "t_ready_ms" not in figures:
-        raise tempco.TempcoError(f"powerup, {variant}: ready never rose")
+        raise deckrun.RunError(f"powerup, {variant}: ready never rose")
     check_guards(f"powerup, {variant}", figures["vref_v"])
     return {"idd_na": figures["idd_ready_na"], "vref_v": figures["vref_v"], "code": figures["code"]}
 
@@ -85,7 +85,7 @@ def report(name, unit, plain, restored, relative):
 
 
 def main():
-    settings = tempco.environment()
+    settings = deckrun.environment()
     folder = Path(settings["dir"])
     sources = netlists(settings)
     factor = restore_tc.body_factor(float(settings["temp"]), settings["sheet"])
@@ -114,6 +114,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (tempco.TempcoError, measure.MeasurementError, loopgain.MeasureError, restore_tc.RestoreError, OSError) as error:
+    except (deckrun.RunError, measure.MeasurementError, loopgain.MeasureError, restore_tc.RestoreError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

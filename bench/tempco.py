@@ -1,135 +1,30 @@
 #!/usr/bin/env python3
 """Calibrated temperature coefficient, with the resistor TC restored at every temperature."""
 
-import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import deckrun  # noqa: E402
 import measure  # noqa: E402
 import restore_tc  # noqa: E402
 
-ROOT = Path(__file__).resolve().parents[1]
 TEMPERATURES = [0, 10, 20, 30, 40, 50, 60, 70]
-GUARD_RATIO = (0.7, 1.4)
-GUARD_VREF = (1.1, 1.35)
-PROBLEM = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|Timestep too small|no such vector|"
-                     r"Unable to open|Undefined parameter", re.IGNORECASE | re.MULTILINE)
-
-
-class TempcoError(Exception):
-    pass
-
-
-def environment():
-    settings = {name: os.environ.get(f"SIGNOFF_{name.upper()}") for name in ("dir", "header", "netlist", "vdd", "temp", "corner")}
-    if None in settings.values():
-        raise TempcoError("run this through signoff, which sets SIGNOFF_DIR, _HEADER, _NETLIST, _VDD, _TEMP and _CORNER")
-    settings["sheet"] = restore_tc.sheet_resistance(settings["header"])
-    return settings
-
-
-def top_level():
-    """The lowtide subcircuit alone, since the cells come from the sign-off netlist."""
-    text = (ROOT / "ip/lowtide.spice").read_text()
-    match = re.search(r"(?ms)^\.subckt lowtide\b.*?^\.ends\b[^\n]*", text)
-    if not match:
-        raise TempcoError("ip/lowtide.spice has no .subckt lowtide")
-    return match[0]
-
-
-def deck_body(path, replace):
-    """A bench deck without its title and includes, with some lines swapped."""
-    lines = Path(path).read_text().replace("$ROOT", str(ROOT)).split("\n")[1:]
-    text = "\n".join(line for line in lines if not line.lower().startswith(".include") and line.strip().lower() != ".end")
-    for old, new in replace:
-        if old not in text:
-            raise TempcoError(f"{path} no longer holds {old!r}")
-        text = text.replace(old, new)
-    return text
-
-
-def simulate(folder, name, parts):
-    deck = folder / f"{name}.sp"
-    (folder / "rails.txt").unlink(missing_ok=True)
-    deck.write_text(f"* Lowtide tempco {name}\n" + "\n".join(parts) + "\n.end\n")
-    print(f"tempco: running {deck.name}", flush=True)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0 or PROBLEM.search(log):
-        problem = PROBLEM.search(log)
-        raise TempcoError(f"ngspice failed in {deck.name}: {problem[0] if problem else f'exit code {done.returncode}'}")
-    return log
-
-
-def excursion(folder):
-    """Rail excursion of the watched nodes over the whole of the run that just ended."""
-    time, vdd, nodes = measure.read_rails(folder / "rails.txt")
-    return measure.rail_excursion(time, vdd, nodes, time[0])
-
-
-def printed(log, name):
-    found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", log)
-    if len(found) != 1:
-        raise TempcoError(f"the run printed {name} {len(found)} times, not once")
-    return float(found[0])
-
-
-def calibrate(folder, settings, netlist):
-    """Run the power-up with the logic at the corner and return the code that it holds after ready."""
-    scaled, count = restore_tc.restore(netlist, float(settings["temp"]), settings["sheet"])
-    if count == 0:
-        raise TempcoError("the netlist holds no res_xhigh_po")
-    (folder / "cells_cal.spice").write_text(scaled)
-    body = deck_body(ROOT / "bench/powerup.sp", [
-        ("wrdata powerup.txt v(vdd) v(vref) v(ready) i(vsup) i(vstartgnd) v(cal) v(xlt.vb)-v(xlt.va) "
-         "v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)",
-         "wrdata code.txt v(ready) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)")])
-    simulate(folder, "calibrate", [f'.include "{settings["header"]}"', '.include "cells_cal.spice"', top_level(), body,
-                                   ".param tramp=20u cstart=0", f".param vdd={settings['vdd']}"])
-    data = measure.read_wrdata(folder / "code.txt", ["ready", "trim4", "trim3", "trim2", "trim1", "trim0"])
-    vdd = float(settings["vdd"])
-    if data["ready"][-1] < vdd / 2:
-        raise TempcoError("ready never rose in the calibration run")
-    return measure.code_from_levels({name: values[-1] for name, values in data.items()}, vdd), excursion(folder)
-
-
-def hold(folder, settings, netlist, temperature, code, vdd=None):
-    """Power up with the code held and the resistor TC restored, and return the settled point."""
-    scaled, _ = restore_tc.restore(netlist, temperature, settings["sheet"])
-    name = f"point_{temperature}_{code}"
-    if vdd is None:
-        vdd = settings["vdd"]
-    else:
-        name += f"_{vdd:g}v"
-    (folder / f"cells_{name}.spice").write_text(scaled)
-    log = simulate(folder, name, [f'.include "{settings["header"]}"', f".temp {temperature}",
-                                  f'.include "cells_{name}.spice"', top_level(),
-                                  deck_body(ROOT / "bench/tempco_point.sp", []),
-                                  f".param vdd={vdd} code={code}"])
-    ratio, vref = printed(log, "icore_ratio"), printed(log, "vref_op_v")
-    if not GUARD_RATIO[0] <= ratio <= GUARD_RATIO[1] or not GUARD_VREF[0] <= vref <= GUARD_VREF[1]:
-        raise TempcoError(f"at {temperature} C and code {code} the core is not at its working point "
-                          f"(drop ratio {ratio:.3g}, vref {vref:.4g} V)")
-    return {"vref": vref, "vin": printed(log, "vin_op_v"), "excursion": excursion(folder)}
 
 
 def main():
-    settings = environment()
+    settings = deckrun.environment()
     folder = Path(settings["dir"])
     netlist = Path(settings["netlist"]).read_text()
 
     # Calibrate at the corner
-    code, worst = calibrate(folder, settings, netlist)
+    code, worst = deckrun.calibrate(folder, settings, netlist)
     print(f"tempco: {settings['corner']} calibrated to code {code:05b}, rail excursion {worst:.3g} V", flush=True)
 
     # Hold the code over temperature
     values = []
     for temperature in TEMPERATURES:
-        point = hold(folder, settings, netlist, temperature, code)
+        point = deckrun.hold(folder, settings, netlist, temperature, code)
         values.append(point["vref"])
         worst = max(worst, point["excursion"])
         print(f"tempco: {temperature} C vref {point['vref']:.6f} V", flush=True)
@@ -143,6 +38,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (TempcoError, measure.MeasurementError, restore_tc.RestoreError, OSError) as error:
+    except (deckrun.RunError, measure.MeasurementError, restore_tc.RestoreError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

@@ -7,7 +7,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import restore_tc  # noqa: E402
-import tempco  # noqa: E402
+import deckrun  # noqa: E402
 
 TEMPERATURES = [0, 27, 70]
 CODES = (15, 17)
@@ -17,14 +17,14 @@ def largest_drift(steps):
     """Largest relative change of the step against the one at 27 C, as a fraction."""
     reference = steps.get(27)
     if reference is None or not reference > 0:
-        raise tempco.TempcoError(f"the step at 27 C is {reference!r}, not a positive number of volts")
+        raise deckrun.RunError(f"the step at 27 C is {reference!r}, not a positive number of volts")
     if len(steps) < 3 or min(steps) > 0 or max(steps) < 70:
-        raise tempco.TempcoError(f"the steps cover {sorted(steps)} C, not 0, 27 and 70 C")
+        raise deckrun.RunError(f"the steps cover {sorted(steps)} C, not 0, 27 and 70 C")
     return max(abs(step / reference - 1) for step in steps.values())
 
 
 def main():
-    settings = tempco.environment()
+    settings = deckrun.environment()
     folder = Path(settings["dir"])
     netlist = Path(settings["netlist"]).read_text()
 
@@ -33,7 +33,7 @@ def main():
     steps = {}
     worst = 0.0
     for temperature in TEMPERATURES:
-        low, high = (tempco.hold(folder, settings, netlist, temperature, code) for code in CODES)
+        low, high = (deckrun.hold(folder, settings, netlist, temperature, code) for code in CODES)
         steps[temperature] = (high["vin"] - low["vin"]) / (CODES[1] - CODES[0])
         worst = max(worst, low["excursion"], high["excursion"])
         print(f"trimstep: {temperature} C step {steps[temperature] * 1e3:.4f} mV", flush=True)
@@ -48,6 +48,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (tempco.TempcoError, measure.MeasurementError, restore_tc.RestoreError, OSError) as error:
+    except (deckrun.RunError, measure.MeasurementError, restore_tc.RestoreError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

@@ -9,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "bench"))
 import measure  # noqa: E402
-import tempco  # noqa: E402
+import deckrun  # noqa: E402
 import trimstep  # noqa: E402
 
 
@@ -64,7 +64,7 @@ class StepDrift(unittest.TestCase):
         for steps in ({0: 0.35e-3, 70: 0.35e-3}, {0: 0.35e-3, 27: -0.35e-3, 70: 0.35e-3},
                       {0: 0.35e-3, 27: 0.0, 70: 0.35e-3}, {10: 0.35e-3, 27: 0.35e-3, 70: 0.35e-3},
                       {0: 0.35e-3, 27: 0.35e-3}):
-            with self.assertRaises(tempco.TempcoError):
+            with self.assertRaises(deckrun.RunError):
                 trimstep.largest_drift(steps)
 
     def test_outside_signoff_fails(self):
