@@ -113,4 +113,5 @@ def hold(folder, settings, netlist, temperature, code, vdd=None):
     if not GUARD_RATIO[0] <= ratio <= GUARD_RATIO[1] or not GUARD_VREF[0] <= vref <= GUARD_VREF[1]:
         raise RunError(f"at {temperature} C and code {code} the core is not at its working point "
                           f"(drop ratio {ratio:.3g}, vref {vref:.4g} V)")
-    return {"vref": vref, "vin": printed(log, "vin_op_v"), "excursion": excursion(folder)}
+    return {"vref": vref, "vin": printed(log, "vin_op_v"), "bias": printed(log, "ibias_ratio"),
+            "output": printed(log, "output_ratio"), "excursion": excursion(folder)}

@@ -34,13 +34,23 @@ bptat ptat 0 v=8.617333e-5*(temper+273.15)*ln(8)
 .tran 0.2u 500u 0 2u
 
 .control
-save vref ptat xlt.va xlt.vb xlt.xcore.qe vdd xlt.vg xlt.itp xlt.aout xlt.nbias xlt.xamp.cs xlt.xcore.p1a1 xlt.xcore.p1a2 xlt.xcore.p1a3 xlt.xcore.p1a4 xlt.xcore.p1a5 xlt.xcore.p1a6 xlt.xcore.p1a7 xlt.xcore.p1a8 xlt.xcore.p1a9 xlt.xcore.p1b1 xlt.xcore.p1b2 xlt.xcore.p1b3 xlt.xcore.p1b4 xlt.xcore.p1b5 xlt.xcore.p1b6 xlt.xcore.p1b7 xlt.xcore.p1b8 xlt.xcore.p1b9 xlt.xcore.p2a1 xlt.xcore.p2a2 xlt.xcore.p2a3 xlt.xcore.p2a4 xlt.xcore.p2a5 xlt.xcore.p2a6 xlt.xcore.p2a7 xlt.xcore.p2a8 xlt.xcore.p2a9 xlt.xcore.p2b1 xlt.xcore.p2b2 xlt.xcore.p2b3 xlt.xcore.p2b4 xlt.xcore.p2b5 xlt.xcore.p2b6 xlt.xcore.p2b7 xlt.xcore.p2b8 xlt.xcore.p2b9 xlt.xcore.p3a1 xlt.xcore.p3a2 xlt.xcore.p3a3 xlt.xcore.p3a4 xlt.xcore.p3a5 xlt.xcore.p3a6 xlt.xcore.p3a7 xlt.xcore.p3a8 xlt.xcore.p3a9 xlt.xcore.p3b1 xlt.xcore.p3b2 xlt.xcore.p3b3 xlt.xcore.p3b4 xlt.xcore.p3b5 xlt.xcore.p3b6 xlt.xcore.p3b7 xlt.xcore.p3b8 xlt.xcore.p3b9
+save vref ptat xlt.va xlt.vb xlt.xcore.qe vdd xlt.xamp.rd32 xlt.vbe xlt.vg xlt.itp xlt.aout xlt.nbias xlt.xamp.cs xlt.xcore.p1a1 xlt.xcore.p1a2 xlt.xcore.p1a3 xlt.xcore.p1a4 xlt.xcore.p1a5 xlt.xcore.p1a6 xlt.xcore.p1a7 xlt.xcore.p1a8 xlt.xcore.p1a9 xlt.xcore.p1b1 xlt.xcore.p1b2 xlt.xcore.p1b3 xlt.xcore.p1b4 xlt.xcore.p1b5 xlt.xcore.p1b6 xlt.xcore.p1b7 xlt.xcore.p1b8 xlt.xcore.p1b9 xlt.xcore.p2a1 xlt.xcore.p2a2 xlt.xcore.p2a3 xlt.xcore.p2a4 xlt.xcore.p2a5 xlt.xcore.p2a6 xlt.xcore.p2a7 xlt.xcore.p2a8 xlt.xcore.p2a9 xlt.xcore.p2b1 xlt.xcore.p2b2 xlt.xcore.p2b3 xlt.xcore.p2b4 xlt.xcore.p2b5 xlt.xcore.p2b6 xlt.xcore.p2b7 xlt.xcore.p2b8 xlt.xcore.p2b9 xlt.xcore.p3a1 xlt.xcore.p3a2 xlt.xcore.p3a3 xlt.xcore.p3a4 xlt.xcore.p3a5 xlt.xcore.p3a6 xlt.xcore.p3a7 xlt.xcore.p3a8 xlt.xcore.p3a9 xlt.xcore.p3b1 xlt.xcore.p3b2 xlt.xcore.p3b3 xlt.xcore.p3b4 xlt.xcore.p3b5 xlt.xcore.p3b6 xlt.xcore.p3b7 xlt.xcore.p3b8 xlt.xcore.p3b9
 run
 let ratio = (v(xlt.vb) - v(xlt.xcore.qe)) / v(ptat)
 meas tran vref_op_v avg v(vref) from=450u to=500u
 meas tran icore_ratio avg ratio from=450u to=500u
 let vin = v(xlt.vb) - v(xlt.va)
 meas tran vin_op_v avg vin from=450u to=500u
+
+* Bias leg current against the core current
+* RD is 32 strips and R1 four of the same strip, so the ratio of the currents is the ratio of the drops over 8.
+let bias = (v(vdd) - v(xlt.xamp.rd32)) / (v(xlt.vb) - v(xlt.xcore.qe)) / 8
+meas tran ibias_ratio avg bias from=450u to=500u
+
+* Output leg current against the core current
+* R2 is 40.5 strips and R1 four, so the ratio of the currents is the ratio of the drops times 4 / 40.5.
+let output = (v(vref) - v(xlt.vbe)) / (v(xlt.vb) - v(xlt.xcore.qe)) * 4 / 40.5
+meas tran output_ratio avg output from=450u to=500u
 
 * Write the watched nodes for the rail guard
 set wr_singlescale
