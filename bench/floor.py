@@ -14,9 +14,9 @@ CALIBRATION_SUPPLY = 1.8
 
 
 def floor_supply():
-    text = os.environ.get("SIGNOFF_FLOOR")
+    text = os.environ.get("SIGNOFF_VFLOOR")
     if text is None:
-        raise deckrun.RunError("the floor supply is not set: give the row at = {floor = ...}")
+        raise deckrun.RunError("the floor supply is not set: give the row at = {vfloor = ...}")
     value = float(text)
     if not 1.0 <= value < CALIBRATION_SUPPLY:
         raise deckrun.RunError(f"a floor of {value:g} V is not below the calibration supply of {CALIBRATION_SUPPLY:g} V")

@@ -19,6 +19,9 @@ TEMPCO_HIGH = 70.0
 TRIM_BITS = ("trim4", "trim3", "trim2", "trim1", "trim0")
 POWERUP_COLUMNS = ("vdd", "vref", "ready", "idd", "istart", "cal", "vin") + TRIM_BITS
 STARTUP_COLUMNS = ("icore", "vref")
+SAG_COLUMNS = ("vdd", "vref", "ready") + TRIM_BITS
+BEFORE_SAG_WINDOW = 100e-6
+FLOOR_WINDOW = 200e-6
 
 SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
           "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
@@ -320,6 +323,39 @@ def measure_startup(data, tramp, vdd, i0):
     return figures
 
 
+def measure_sag(data, tsag, tfloor, vtop):
+    """Figures of a supply sag after calibration: vref against its value before the sag, ready and the code.
+
+    The sag starts at tsag and the supply leaves the floor at tfloor. Ready and the trim bits are read at the
+    logic's own levels, 0 and vtop.
+    """
+    _check_positive(tsag=tsag, tfloor=tfloor, vtop=vtop)
+    time = data["time"]
+    if not time[0] < tsag < tfloor < time[-1]:
+        raise MeasurementError(f"the sag from {tsag:.6g} s to {tfloor:.6g} s is not inside the run "
+                               f"({time[0]:.6g} to {time[-1]:.6g} s)")
+
+    # Take vref before the sag and its largest departure after it
+    before = window_mean(time, data["vref"], BEFORE_SAG_WINDOW, tsag)
+    after = [index for index, instant in enumerate(time) if instant >= tsag]
+    shift = max(abs(data["vref"][index] - before) for index in after)
+    floor = window_mean(time, data["vref"], FLOOR_WINDOW, tfloor)
+
+    # Read ready and the code through the sag
+    if value_at(time, data["ready"], tsag) < vtop / 2:
+        raise MeasurementError(f"ready is low at the start of the sag, {tsag:.6g} s")
+    code_before = code_from_levels({name: value_at(time, data[name], tsag) for name in TRIM_BITS}, vtop)
+    code_after = code_from_levels({name: data[name][-1] for name in TRIM_BITS}, vtop)
+    return {
+        "vref_before_v": before,
+        "vref_shift_mv": shift * 1e3,
+        "floor_shift_mv": abs(floor - before) * 1e3,
+        "ready_min_frac": min(data["ready"][index] for index in after) / vtop,
+        "code_before": code_before,
+        "code_change": abs(code_after - code_before),
+    }
+
+
 def _check_positive(**values):
     for name, value in values.items():
         if not (math.isfinite(value) and value > 0):
@@ -352,6 +388,14 @@ def _arguments(argv):
     startup.add_argument("--i0", required=True, help="expected core current, A")
     startup.add_argument("--rails", help="wr_singlescale file of v(vdd) and the watched nodes, for rail_excursion_v")
 
+    sag = commands.add_parser("sag", help="vref, ready and the code through a supply sag",
+                              description="Reads wrdata columns of v(vdd), v(vref), v(ready) and trim4 down to trim0 "
+                              "at the logic's levels, in that order.")
+    sag.add_argument("file")
+    sag.add_argument("--tsag", required=True, help="start of the sag, s")
+    sag.add_argument("--tfloor", required=True, help="end of the time at the floor, s")
+    sag.add_argument("--vtop", required=True, help="supply before the sag and logic high level, V")
+
     tempco = commands.add_parser("tempco", help="box-method temperature coefficient",
                                  description="Reads a table of temperature (C) and vref, one row a temperature.")
     tempco.add_argument("file")
@@ -362,6 +406,10 @@ def run(argv):
     arguments = _arguments(argv)
     if arguments.command == "tempco":
         return {"tc_ppm": box_tc(*read_tempco(arguments.file))}
+
+    if arguments.command == "sag":
+        return measure_sag(read_wrdata(arguments.file, SAG_COLUMNS), parse_quantity(arguments.tsag),
+                           parse_quantity(arguments.tfloor), parse_quantity(arguments.vtop))
 
     tramp = parse_quantity(arguments.tramp)
     watch_from = 0.0

@@ -6,7 +6,8 @@
 .param tramp=20u
 .param cstart=0
 .param tref={tramp*min(1, 1.62/vdd)}
-.param trelease={tramp*min(1, 1.55/vdd) + 50u}
+.param vpor=1.55
+.param trelease={vdd >= vpor ? tramp*vpor/vdd + 50u : 1}
 .param tstop={tref + 2.3m}
 
 * Supply through its source resistance
@@ -16,7 +17,8 @@ vstart vdd vdd_start 0
 vstartgnd vss_start 0 0
 
 * Clock and reset through a real source impedance
-* The clock runs from time zero, and reset is released 50 us after the ramp passes 1.55 V.
+* The clock runs from time zero, and reset is released 50 us after the ramp passes the power-on reset
+* threshold vpor. A supply that stays below vpor never releases it.
 vclk clk_src 0 pulse(0 {vdd} 5u 20n 20n 4.98u 10u)
 rclk clk_src clk 10k
 vrst rst_src 0 pwl(0 0 {trelease} 0 {trelease + 20n} {vdd})
@@ -49,14 +51,30 @@ rtrim1 trim1_l trim1 5k
 rtrim0 trim0_l trim0 5k
 cready ready 0 5f
 
+* Ready's logic threshold, for the end of the run
+vreadyhalf readyhalf 0 {vdd/2}
+
 * Start-up capacitor at its initial charge
 .ic v(xlt.xstart.kick)={-cstart*vdd}
 
 .tran 0.2u {tstop} 0 2u
 
 .control
-save vdd vref ready cal vsup#branch vstartgnd#branch xlt.va xlt.vb trim4 trim3 trim2 trim1 trim0 xlt.vg xlt.itp xlt.aout xlt.nbias xlt.xamp.cs xlt.xcore.p1a1 xlt.xcore.p1a2 xlt.xcore.p1a3 xlt.xcore.p1a4 xlt.xcore.p1a5 xlt.xcore.p1a6 xlt.xcore.p1a7 xlt.xcore.p1a8 xlt.xcore.p1a9 xlt.xcore.p1b1 xlt.xcore.p1b2 xlt.xcore.p1b3 xlt.xcore.p1b4 xlt.xcore.p1b5 xlt.xcore.p1b6 xlt.xcore.p1b7 xlt.xcore.p1b8 xlt.xcore.p1b9 xlt.xcore.p2a1 xlt.xcore.p2a2 xlt.xcore.p2a3 xlt.xcore.p2a4 xlt.xcore.p2a5 xlt.xcore.p2a6 xlt.xcore.p2a7 xlt.xcore.p2a8 xlt.xcore.p2a9 xlt.xcore.p2b1 xlt.xcore.p2b2 xlt.xcore.p2b3 xlt.xcore.p2b4 xlt.xcore.p2b5 xlt.xcore.p2b6 xlt.xcore.p2b7 xlt.xcore.p2b8 xlt.xcore.p2b9 xlt.xcore.p3a1 xlt.xcore.p3a2 xlt.xcore.p3a3 xlt.xcore.p3a4 xlt.xcore.p3a5 xlt.xcore.p3a6 xlt.xcore.p3a7 xlt.xcore.p3a8 xlt.xcore.p3a9 xlt.xcore.p3b1 xlt.xcore.p3b2 xlt.xcore.p3b3 xlt.xcore.p3b4 xlt.xcore.p3b5 xlt.xcore.p3b6 xlt.xcore.p3b7 xlt.xcore.p3b8 xlt.xcore.p3b9
+save vdd vref ready readyhalf cal vsup#branch vstartgnd#branch xlt.va xlt.vb trim4 trim3 trim2 trim1 trim0 xlt.vg xlt.itp xlt.aout xlt.nbias xlt.xamp.cs xlt.xcore.p1a1 xlt.xcore.p1a2 xlt.xcore.p1a3 xlt.xcore.p1a4 xlt.xcore.p1a5 xlt.xcore.p1a6 xlt.xcore.p1a7 xlt.xcore.p1a8 xlt.xcore.p1a9 xlt.xcore.p1b1 xlt.xcore.p1b2 xlt.xcore.p1b3 xlt.xcore.p1b4 xlt.xcore.p1b5 xlt.xcore.p1b6 xlt.xcore.p1b7 xlt.xcore.p1b8 xlt.xcore.p1b9 xlt.xcore.p2a1 xlt.xcore.p2a2 xlt.xcore.p2a3 xlt.xcore.p2a4 xlt.xcore.p2a5 xlt.xcore.p2a6 xlt.xcore.p2a7 xlt.xcore.p2a8 xlt.xcore.p2a9 xlt.xcore.p2b1 xlt.xcore.p2b2 xlt.xcore.p2b3 xlt.xcore.p2b4 xlt.xcore.p2b5 xlt.xcore.p2b6 xlt.xcore.p2b7 xlt.xcore.p2b8 xlt.xcore.p2b9 xlt.xcore.p3a1 xlt.xcore.p3a2 xlt.xcore.p3a3 xlt.xcore.p3a4 xlt.xcore.p3a5 xlt.xcore.p3a6 xlt.xcore.p3a7 xlt.xcore.p3a8 xlt.xcore.p3a9 xlt.xcore.p3b1 xlt.xcore.p3b2 xlt.xcore.p3b3 xlt.xcore.p3b4 xlt.xcore.p3b5 xlt.xcore.p3b6 xlt.xcore.p3b7 xlt.xcore.p3b8 xlt.xcore.p3b9
+
+* End the run 300 us after ready
+* Vref and the supply current are settled well before ready, so the time after it only has to hold the
+* measurement windows. A run whose ready never rises goes on to tstop and fails its rows.
+stop when v(ready) > readyhalf
 run
+let last = length(time) - 1
+if v(ready)[last] > v(readyhalf)[last]
+  delete all
+  let tend = time[last] + 300u
+  stop when time > $&tend
+  resume
+end
+
 wrdata powerup.txt v(vdd) v(vref) v(ready) i(vsup) i(vstartgnd) v(cal) v(xlt.vb)-v(xlt.va) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 
 * Write the watched nodes for the rail guard

@@ -59,7 +59,8 @@ bptat ptat 0 v=8.617333e-5*(temper+273.15)*ln(8)
 op
 let icore_ratio = (v(xlt.vb) - v(xlt.xcore.qe)) / v(ptat)
 let vref_op_v = v(vref)
-print icore_ratio vref_op_v
+let vin_op_mv = 1e3 * (v(xlt.vb) - v(xlt.va))
+print icore_ratio vref_op_v vin_op_mv
 ac lin 1 1k 1k
 let psrr_db = -db(v(vref))
 print psrr_db

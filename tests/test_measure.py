@@ -545,5 +545,78 @@ class TestTempco(Folder):
         self.assertFails(run_cli("tempco", self.path / "text.txt"), "not a row of numbers")
 
 
+def sag_waves(dip=(-2e-3, 1e-3), code_before="10001", code_after=None, ready_drop=False, end=4.7e-3):
+    """Sag waveforms whose figures are known.
+
+    Vref is 1.225 V before the sag at 1.4 ms, moves by the first of dip at
+    2.0 ms and by the second at 4.0 ms, and sits 0.5 mV low over the floor
+    window that ends at 3.4 ms. The code is code_before until 4.5 ms and
+    code_after from then on.
+    """
+    vtop = 1.8
+    low, high = dip
+    supply = [(0, 0), (20e-6, vtop), (1.4e-3, vtop), (2.4e-3, 1.4), (3.4e-3, 1.4), (4.4e-3, vtop), (1, vtop)]
+    vref = [(0, 0), (0.5e-3, 1.225), (1.4e-3, 1.225), (2.0e-3, 1.225 + low), (2.4e-3, 1.2245), (3.4e-3, 1.2245),
+            (4.0e-3, 1.225 + high), (4.5e-3, 1.225), (1, 1.225)]
+    ready = [(0, 0), (1.0e-3, 0), (1.0e-3 + 20e-9, vtop), (1, vtop)]
+    if ready_drop:
+        ready = ready[:-1] + [(3.0e-3, vtop), (3.0e-3 + 20e-9, 0), (3.1e-3, 0), (3.1e-3 + 20e-9, vtop), (1, vtop)]
+    code_after = code_after or code_before
+    bits = [[(0, 0), (4.5e-3, vtop if before == "1" else 0), (4.5e-3 + 20e-9, vtop if after == "1" else 0),
+             (1, vtop if after == "1" else 0)] for before, after in zip(code_before, code_after)]
+    for points, before in zip(bits, code_before):
+        points[0] = (0, vtop if before == "1" else 0)
+    waves = (supply, vref, ready, *bits)
+    time = grid(end, 10e-6, [], waves)
+    return time, [[pwl(points, instant) for instant in time] for points in waves]
+
+
+class TestSag(Folder):
+    @classmethod
+    def setUpClass(cls):
+        print("\nmeasure: sag", file=sys.stderr)
+
+    def measure(self, **options):
+        time, columns = sag_waves(**options)
+        write_wrdata(self.path / "sag.txt", time, columns)
+        return run_cli("sag", self.path / "sag.txt", "--tsag", "1.4m", "--tfloor", "3.4m", "--vtop", 1.8)
+
+    def test_known_answer(self):
+        figures = self.figures(self.measure())
+        self.assertAlmostEqual(figures["vref_before_v"], 1.225, delta=1e-9)
+        self.assertAlmostEqual(figures["vref_shift_mv"], 2.0, delta=1e-4)
+        self.assertAlmostEqual(figures["floor_shift_mv"], 0.5, delta=1e-4)
+        self.assertAlmostEqual(figures["ready_min_frac"], 1.0, delta=1e-9)
+        self.assertEqual(figures["code_before"], 17)
+        self.assertEqual(figures["code_change"], 0)
+
+    def test_larger_departure_wins(self):
+        # The larger departure counts whether it is below or above, first or last
+        for dip, expected in (((-2e-3, 1e-3), 2.0), ((-1e-3, 2.5e-3), 2.5), ((3e-3, -1e-3), 3.0), ((1e-3, -3.5e-3), 3.5)):
+            with self.subTest(dip=dip):
+                self.assertAlmostEqual(self.figures(self.measure(dip=dip))["vref_shift_mv"], expected, delta=1e-4)
+
+    def test_ready_and_code(self):
+        figures = self.figures(self.measure(ready_drop=True))
+        self.assertAlmostEqual(figures["ready_min_frac"], 0.0, delta=1e-9)
+        figures = self.figures(self.measure(code_before="10001", code_after="10011"))
+        self.assertEqual(figures["code_change"], 2)
+        figures = self.figures(self.measure(code_before="10011", code_after="10001"))
+        self.assertEqual(figures["code_change"], 2)
+
+    def test_bad_input(self):
+        self.assertFails(run_cli("sag", self.path / "none.txt", "--tsag", "1.4m", "--tfloor", "3.4m", "--vtop", 1.8),
+                         "cannot read")
+        time, columns = sag_waves()
+        write_wrdata(self.path / "short.txt", time, columns[:5])
+        self.assertFails(run_cli("sag", self.path / "short.txt", "--tsag", "1.4m", "--tfloor", "3.4m", "--vtop", 1.8),
+                         "columns")
+        write_wrdata(self.path / "sag.txt", time, columns)
+        self.assertFails(run_cli("sag", self.path / "sag.txt", "--tsag", "1.4m", "--tfloor", "5m", "--vtop", 1.8),
+                         "not inside the run")
+        self.assertFails(run_cli("sag", self.path / "sag.txt", "--tsag", "0.9m", "--tfloor", "3.4m", "--vtop", 1.8),
+                         "ready is low")
+
+
 if __name__ == "__main__":
     unittest.main(verbosity=2)
