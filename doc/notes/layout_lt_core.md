@@ -69,6 +69,6 @@ The settled values agree to the digits printed, because they are set at DC, wher
 | The start-up bench stopped with `no such vector xlt.xcore.p1a1` on the first extraction | The benches save the inner nodes of the mirror stacks, and an unlabelled layout net extracts under a generated name | Label every series link of the live rows with its schematic name |
 | A pnp gencell with nx and ny placed a single unit | The kit's pnp generator places its fixed cell once | Place the 40 units one by one |
 
-## Not run
+## Runs on the extraction
 
-The `tempco` bench was not run on the extracted core with the 2/8 mirror. The slow_cold and fast_hot corners of the whole circuit's `startup` were not run on it either, and neither were `powerup`, `trim`, `repower`, `latch`, `loop`, `line` and `psrr`. Resistance extraction was not tried, because the configuration extracts capacitance only.
+Every bench of `signoff/lowtide.toml` now simulates the extracted core, because the block carries its `layout` key there. `powerup`, `trim`, `repower`, `startup`, `discharge`, `latch`, `loop`, `line`, `psrr`, `tempco`, `trimstep`, `model`, `floor` and `sag` all run on it in every `signoff run`, at each of their corners. Resistance extraction was not tried, because the configuration extracts capacitance only.
