@@ -16,7 +16,9 @@ import deckrun  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 T0 = 27.0
 TEMPERATURES = (0, 27, 70)
-SUPPLIES = (1.62, 1.98)
+FLOOR = 1.4
+SUPPLIES = (FLOOR, 1.62, 1.98)
+CHECKS = ((35, 1.7), (50, 1.5))
 MID_CODE = 16
 LOW_BITS = (17, 18, 20, 24)
 HELD_CODES = (15, MID_CODE) + LOW_BITS
@@ -75,19 +77,22 @@ def fit(points, corner_temp, corner_vdd, t_start):
 
     over_temperature = [(temperature, balanced(points[(temperature, MID_CODE, corner_vdd)])) for temperature in TEMPERATURES]
     vref_bal, tc1, tc2 = quadratic(over_temperature, T0)
-    low, high = (balanced(points[(corner_temp, MID_CODE, vdd)]) for vdd in SUPPLIES)
+    over_supply = [(vdd, balanced(points[(corner_temp, MID_CODE, vdd)])) for vdd in SUPPLIES]
+    _, line, line2 = quadratic(over_supply, corner_vdd)
     offsets = [(temperature, sign * points[(temperature, MID_CODE, corner_vdd)]["vin"]) for temperature in TEMPERATURES]
     offset, offset_tc, _ = quadratic(offsets, T0)
+    offsets = [(vdd, sign * points[(corner_temp, MID_CODE, vdd)]["vin"]) for vdd in SUPPLIES]
+    _, offset_line, offset_line2 = quadratic(offsets, corner_vdd)
 
     return {
         "T0": T0, "VDD0": corner_vdd,
         "VREF_BAL": vref_bal, "TC1": tc1, "TC2": tc2,
-        "LINE": (high - low) / (SUPPLIES[1] - SUPPLIES[0]),
+        "LINE": line, "LINE2": line2,
         "GAIN": gain,
         **{f"WEIGHT{bit}": weight for bit, weight in enumerate(weights)},
-        "OFFSET": offset, "OFFSET_TC": offset_tc,
+        "OFFSET": offset, "OFFSET_TC": offset_tc, "OFFSET_LINE": offset_line, "OFFSET_LINE2": offset_line2,
         "HALF_STEP": HALF_STEP,
-        "VDD_ON": measure.SUPPLY_MIN, "T_START": t_start,
+        "VDD_ON": FLOOR, "T_START": t_start,
     }
 
 
@@ -97,22 +102,32 @@ def trim_reach(parameters):
     return min(weights[4], sum(weights[:4]))
 
 
-def restored_run(folder, settings, netlist, bench):
-    """Run a bench deck on the 20 us ramp with C1 empty and the resistor TC restored at the corner."""
-    scaled, count = restore_tc.restore(netlist, float(settings["temp"]), settings["sheet"])
+def reset_threshold(vdd):
+    """Power-on reset threshold of a power-up to vdd: 1.55 V, or below the floor for the extended range."""
+    return 1.55 if vdd > 1.55 else FLOOR - 0.05
+
+
+def restored_run(folder, settings, netlist, bench, temperature=None, vdd=None):
+    """Run a bench deck on the 20 us ramp with C1 empty and the resistor TC restored, at the corner by default."""
+    temperature = float(settings["temp"]) if temperature is None else temperature
+    vdd = float(settings["vdd"]) if vdd is None else vdd
+    scaled, count = restore_tc.restore(netlist, temperature, settings["sheet"])
     if count == 0:
         raise ModelError("the netlist holds no res_xhigh_po")
-    (folder / f"cells_{bench}.spice").write_text(scaled)
-    deckrun.simulate(folder, bench, [f'.include "{settings["header"]}"', f'.include "cells_{bench}.spice"',
-                                    deckrun.top_level(), deckrun.deck_body(ROOT / f"bench/{bench}.sp", []),
-                                    f".param tramp={TRAMP:g} cstart=0", f".param vdd={settings['vdd']}"])
+    name = f"{bench}_{temperature:g}c_{vdd:g}v"
+    (folder / f"cells_{name}.spice").write_text(scaled)
+    deckrun.simulate(folder, name, [f'.include "{settings["header"]}"', f".temp {temperature:g}",
+                                    f'.include "cells_{name}.spice"', deckrun.top_level(),
+                                    deckrun.deck_body(ROOT / f"bench/{bench}.sp", []),
+                                    f".param tramp={TRAMP:g} cstart=0", f".param vdd={vdd:g} vpor={reset_threshold(vdd):g}"])
 
 
-def transistor_run(folder, settings, netlist):
+def transistor_run(folder, settings, netlist, temperature=None, vdd=None):
     """Power up with the logic and the resistor TC restored, and return the power-up figures."""
-    restored_run(folder, settings, netlist, "powerup")
+    vdd = float(settings["vdd"]) if vdd is None else vdd
+    restored_run(folder, settings, netlist, "powerup", temperature, vdd)
     data = measure.read_wrdata(folder / "powerup.txt", measure.POWERUP_COLUMNS)
-    figures = measure.measure_powerup(data, TRAMP, float(settings["vdd"]))
+    figures = measure.measure_powerup(data, TRAMP, vdd)
     if "t_ready_ms" not in figures:
         raise ModelError("ready never rose in the transistor power-up")
     return figures
@@ -122,16 +137,24 @@ def startup_run(folder, settings, netlist):
     """Core start-up time after the supply crosses 1.62 V, logic held in reset, resistor TC restored."""
     restored_run(folder, settings, netlist, "startup")
     data = measure.read_wrdata(folder / "startup.txt", measure.STARTUP_COLUMNS)
-    figures = measure.measure_startup(data, TRAMP, float(settings["vdd"]), 1.0)
+    vdd = float(settings["vdd"])
+    figures = measure.measure_startup(data, TRAMP, vdd, 1.0)
     if "t_start_us" not in figures:
         raise ModelError("the core did not start in the start-up run")
-    return figures["t_start_us"] * 1e-6
+    return start_from_floor(figures["t_start_us"] * 1e-6, vdd)
+
+
+def start_from_floor(t_start, vdd):
+    """A start time counted from the 1.62 V reference, counted instead from the 20 us ramp's pass through the floor."""
+    if not vdd > FLOOR:
+        raise ModelError(f"a ramp to {vdd:g} V never passes the floor of {FLOOR:g} V")
+    return t_start + measure.t_ref(TRAMP, vdd) - TRAMP * FLOOR / vdd
 
 
 def model_top(parameters, vdd, temperature):
     """Testbench that powers the model up at the corner and prints its settled figures."""
     overrides = ",\n".join(f"      .{name}({value!r})" for name, value in parameters.items())
-    release = TRAMP * min(1.0, 1.55 / vdd) + 50e-6
+    release = TRAMP * min(1.0, reset_threshold(vdd) / vdd) + 50e-6
     return f"""// Lowtide model at one corner
 // Written by bench/model.py with the parameters fitted in this run folder.
 
@@ -254,9 +277,23 @@ def main():
     model = model_run(folder, parameters, corner_vdd, corner_temp)
     print(f"model: model settles at {model['vref_v']:.6f} V with code {model['code']:.0f}", flush=True)
 
+    # Compare again where the fit took no point
+    # Each check calibrates at a temperature and supply between the fitted ones, so the model's
+    # terms in temperature and supply are judged by interpolation, not by their own points.
+    errors = []
+    for temperature, vdd in CHECKS:
+        checked = transistor_run(folder, settings, netlist, float(temperature), vdd)
+        worst = max(worst, deckrun.excursion(folder))
+        modelled = model_run(folder, parameters, vdd, temperature)
+        errors.append(abs(modelled["vref_v"] - checked["vref_v"]) * 1e3)
+        print(f"model: at {temperature} C and {vdd:g} V the transistors settle at {checked['vref_v']:.6f} V "
+              f"(code {checked['code']:.0f}) and the model at {modelled['vref_v']:.6f} V (code {modelled['code']:.0f})",
+              flush=True)
+
     # Compare
     for name, value in {"model_vref_v": model["vref_v"], "transistor_vref_v": transistors["vref_v"],
-                        "vref_error_mv": abs(model["vref_v"] - transistors["vref_v"]) * 1e3,
+                        "fit_vref_error_mv": abs(model["vref_v"] - transistors["vref_v"]) * 1e3,
+                        "vref_error_mv": max(errors),
                         "model_code": model["code"], "transistor_code": transistors["code"],
                         "model_t_ready_ms": model["t_ready_ms"], "transistor_t_ready_ms": transistors["t_ready_ms"],
                         "step_mv": parameters["WEIGHT0"] * 1e3,

@@ -10,6 +10,7 @@ module lowtide #(
     parameter real TC1 = 9.06e-6,
     parameter real TC2 = -7.69e-7,
     parameter real LINE = 3.68e-4,
+    parameter real LINE2 = 0.0,
     parameter real GAIN = 10.56,
     parameter real WEIGHT0 = 0.3616e-3,
     parameter real WEIGHT1 = 0.7143e-3,
@@ -18,9 +19,11 @@ module lowtide #(
     parameter real WEIGHT4 = 5.6379e-3,
     parameter real OFFSET = -0.3516e-3,
     parameter real OFFSET_TC = -1.05e-6,
+    parameter real OFFSET_LINE = 0.0,
+    parameter real OFFSET_LINE2 = 0.0,
     parameter real HALF_STEP = 0.5,
     parameter real CMP_DELAY = 5.0e-6,
-    parameter real VDD_ON = 1.62,
+    parameter real VDD_ON = 1.4,
     parameter real VDD_OFF = 1.2,
     parameter real T_START = 67.0e-6,
     parameter real TAU = 20.0e-6,
@@ -45,6 +48,7 @@ module lowtide #(
   real cmp_delay = CMP_DELAY;
 
   real delta;
+  real supply;
   real dac;
   real error;
   real target;
@@ -72,8 +76,9 @@ module lowtide #(
 
   // Find the input error and the closed-loop target
   assign delta = temperature - T0;
-  assign error = offset + OFFSET_TC * delta + dac;
-  assign target = VREF_BAL + TC1 * delta + TC2 * delta * delta + LINE * (vdd - VDD0) + GAIN * error;
+  assign supply = vdd - VDD0;
+  assign error = offset + OFFSET_TC * delta + OFFSET_LINE * supply + OFFSET_LINE2 * supply * supply + dac;
+  assign target = VREF_BAL + TC1 * delta + TC2 * delta * delta + LINE * supply + LINE2 * supply * supply + GAIN * error;
 
   // Compare while cal is high, high while the code is too low
   // Each change starts its own delayed write, so the delay is a transport

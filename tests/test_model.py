@@ -15,10 +15,13 @@ VREF_BAL = 1.2250
 TC1 = 8e-6
 TC2 = -8e-7
 LINE = 4e-4
+LINE2 = -6e-3
 GAIN = -10.5
 SIGN = -1.0
 OFFSET = 0.4e-3
 OFFSET_TC = 2e-6
+OFFSET_LINE = 1.5e-3
+OFFSET_LINE2 = -2e-3
 WEIGHTS = (0.36e-3, 0.71e-3, 1.43e-3, 2.86e-3, 5.80e-3)
 
 
@@ -26,9 +29,10 @@ def synthetic_points(corner_temp, corner_vdd):
     """Held points of a circuit that follows the model's equations exactly, with vb - va of the sign given."""
     def point(temperature, code, vdd):
         dac = sum(WEIGHTS[bit] for bit in range(5) if code >> bit & 1) - WEIGHTS[4]
-        error = OFFSET + OFFSET_TC * (temperature - model.T0) + dac
+        supply = vdd - corner_vdd
+        error = OFFSET + OFFSET_TC * (temperature - model.T0) + OFFSET_LINE * supply + OFFSET_LINE2 * supply ** 2 + dac
         vref = (VREF_BAL + TC1 * (temperature - model.T0) + TC2 * (temperature - model.T0) ** 2
-                + LINE * (vdd - corner_vdd) + GAIN * error)
+                + LINE * supply + LINE2 * supply ** 2 + GAIN * error)
         return {"vref": vref, "vin": SIGN * error, "excursion": 0.0}
 
     keys = {(temperature, model.MID_CODE, corner_vdd) for temperature in model.TEMPERATURES}
@@ -62,12 +66,32 @@ class Fit(unittest.TestCase):
             self.assertAlmostEqual(parameters["TC1"], TC1, places=12)
             self.assertAlmostEqual(parameters["TC2"], TC2, places=12)
             self.assertAlmostEqual(parameters["LINE"], LINE, places=9)
+            self.assertAlmostEqual(parameters["LINE2"], LINE2, places=9)
+            self.assertAlmostEqual(parameters["OFFSET_LINE"], OFFSET_LINE, places=12)
+            self.assertAlmostEqual(parameters["OFFSET_LINE2"], OFFSET_LINE2, places=12)
+            self.assertEqual(parameters["VDD_ON"], model.FLOOR)
             self.assertAlmostEqual(parameters["GAIN"], GAIN, places=6)
             self.assertAlmostEqual(parameters["OFFSET"], OFFSET, places=12)
             self.assertAlmostEqual(parameters["OFFSET_TC"], OFFSET_TC, places=12)
             for bit, weight in enumerate(WEIGHTS):
                 self.assertAlmostEqual(parameters[f"WEIGHT{bit}"], weight, places=12)
             self.assertEqual(parameters["T_START"], 60e-6)
+
+    def test_start_from_floor(self):
+        print("model: the start time moves to the ramp's pass through the floor")
+        # 20 us to 1.8 V passes 1.62 V at 18 us and 1.4 V at 15.56 us
+        self.assertAlmostEqual(model.start_from_floor(60e-6, 1.8), 60e-6 + 18e-6 - 20e-6 * 1.4 / 1.8, places=12)
+        # At 1.62 V the reference is the ramp's end
+        self.assertAlmostEqual(model.start_from_floor(60e-6, 1.62), 60e-6 + 20e-6 - 20e-6 * 1.4 / 1.62, places=12)
+        with self.assertRaises(model.ModelError):
+            model.start_from_floor(60e-6, 1.4)
+
+    def test_reset_threshold(self):
+        print("model: reset releases at 1.55 V, and below the floor for a power-up to the extended range")
+        self.assertEqual(model.reset_threshold(1.8), 1.55)
+        self.assertEqual(model.reset_threshold(1.62), 1.55)
+        self.assertAlmostEqual(model.reset_threshold(1.5), model.FLOOR - 0.05, places=12)
+        self.assertLess(model.reset_threshold(model.FLOOR), model.FLOOR)
 
     def test_reach(self):
         print("model: the trim reach is the smaller side")

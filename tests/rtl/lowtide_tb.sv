@@ -121,7 +121,8 @@ module lowtide_tb;
   // Work out the model's input error and target at a code
   function automatic real input_error(input logic [4:0] code);
     real error;
-    error = dut.offset + dut.OFFSET_TC * (temperature - dut.T0) - dut.WEIGHT4;
+    error = dut.offset + dut.OFFSET_TC * (temperature - dut.T0) + dut.OFFSET_LINE * (vdd - dut.VDD0) +
+        dut.OFFSET_LINE2 * (vdd - dut.VDD0) * (vdd - dut.VDD0) - dut.WEIGHT4;
     if (code[0]) error += dut.WEIGHT0;
     if (code[1]) error += dut.WEIGHT1;
     if (code[2]) error += dut.WEIGHT2;
@@ -134,7 +135,7 @@ module lowtide_tb;
     real delta;
     delta = temperature - dut.T0;
     return dut.VREF_BAL + dut.TC1 * delta + dut.TC2 * delta * delta + dut.LINE * (vdd - dut.VDD0) +
-        dut.GAIN * input_error(code);
+        dut.LINE2 * (vdd - dut.VDD0) * (vdd - dut.VDD0) + dut.GAIN * input_error(code);
   endfunction
 
   // Find the code with the least input error
