@@ -17,36 +17,25 @@ XMA2 itn va tail vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps
 XMB1 itp inp tail vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMB2 itp inp tail vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* Load mirror, 2/40 a side
-* Five 2/8 devices in series a side, because the kit's pfet_01v8 bin above L = 8 drove the inner
-* nodes of long stacks far below ground during a power-up.
-XML1 ml1 itn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XML2 ml2 itn ml1 vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XML3 ml3 itn ml2 vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XML4 ml4 itn ml3 vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XML5 itn itn ml4 vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMR1 mr1 itn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMR2 mr2 itn mr1 vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMR3 mr3 itn mr2 vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMR4 mr4 itn mr3 vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMR5 itp itn mr4 vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Load mirror, 10/4 a side
+* Short and wide for a low Vsg (0.89 V at typical, 0.96 V at slow_cold), so that the input pair keeps
+* more than 0.2 V across it down to a 1.4 V supply. A 2/40 load left it 55 mV at slow_cold and moved
+* the input offset by 2.1 mV between 1.8 and 1.4 V.
+XML itn itn vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMR itp itn vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * Tail, two bias units
 XMT1 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT2 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Second stage
-* Four stacks of two 2/8 devices, ten times the load's W/L. The offset between itp and itn that this
-* leaves is removed by calibration. In the latched state, with itp pinned at the tail, they source
-* more than the sink at its capped current, so that state is no DC solution.
-XMC1A c1 itp cs vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC1B aout itp c1 vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC2A c2 itp cs vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC2B aout itp c2 vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC3A c3 itp cs vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC3B aout itp c3 vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC4A c4 itp cs vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC4B aout itp c4 vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Second stage, four load units
+* The same device as the load at four times its current, so that itp sits near itn at any supply and
+* the pair sees one drain voltage on both sides. In the latched state, with itp pinned at the tail,
+* they source more than the sink at its capped current, so that state is no DC solution.
+XMC1 aout itp cs vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMC2 aout itp cs vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMC3 aout itp cs vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMC4 aout itp cs vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * Second-stage pull-up limit
 * Four stacks of two 2/8 devices on vg feed the second stage. Saturated they would pass several
