@@ -83,40 +83,28 @@ set columns {
         }
     }
     {
-        {vdd itn {ml2 ml4} {mr2 mr4} vg nbias} {{ml1 ml3} {mr1 mr3} itn itp rd32}
+        {vdd aout itn itp vg nbias} {itn itp rd32 cs}
         {
-            {ML1 p 2 8 vdd ml1 itn left left}
-            {MR1 p 2 8 vdd mr1 itn left left}
-            {MR2 p 2 8 mr2 mr1 itn left left}
-            {ML2 p 2 8 ml2 ml1 itn left left}
-            {ML3 p 2 8 ml2 ml3 itn left left}
-            {MR3 p 2 8 mr2 mr3 itn left left}
-            {MR4 p 2 8 mr4 mr3 itn left left}
-            {ML4 p 2 8 ml4 ml3 itn left left}
-            {ML5 p 2 8 ml4 itn itn left left}
-            {MR5 p 2 8 mr4 itp itn left left}
+            {ML p 10 4 vdd itn itn left left}
+            {MR p 10 4 vdd itp itn left left}
+            {MC1 p 10 4 aout cs itp left left}
+            {MC2 p 10 4 aout cs itp left left}
             {MP p 8 2 nbias rd32 vg left left}
         }
     }
     {
-        {vdd vg itp cs aout} {{l1 c1 l2 c2 l3 c3 l4 c4}}
+        {vdd vg itp cs} {{l1 l2 l3 l4} aout}
         {
             {MLIM1A p 2 8 vdd l1 vg left left}
             {MLIM1B p 2 8 cs l1 vg left left}
-            {MC1A p 2 8 cs c1 itp left left}
-            {MC1B p 2 8 aout c1 itp left left}
             {MLIM2A p 2 8 vdd l2 vg left left}
             {MLIM2B p 2 8 cs l2 vg left left}
-            {MC2A p 2 8 cs c2 itp left left}
-            {MC2B p 2 8 aout c2 itp left left}
             {MLIM3A p 2 8 vdd l3 vg left left}
             {MLIM3B p 2 8 cs l3 vg left left}
-            {MC3A p 2 8 cs c3 itp left left}
-            {MC3B p 2 8 aout c3 itp left left}
             {MLIM4A p 2 8 vdd l4 vg left left}
             {MLIM4B p 2 8 cs l4 vg left left}
-            {MC4A p 2 8 cs c4 itp left left}
-            {MC4B p 2 8 aout c4 itp left left}
+            {MC3 p 10 4 cs aout itp left left}
+            {MC4 p 10 4 cs aout itp left left}
         }
     }
 }
@@ -280,6 +268,11 @@ foreach channel $channels {
         rect m2 [expr {$x - 0.15}] $low [expr {$x + 0.15}] $high
     }
 }
+
+# Join the two halves of cs
+# The second stage spans columns 4 and 5, and their cs tracks face each other across the gap.
+set y [tcl::mathfunc::min {*}$stubs(R4,cs)]
+rect m2 $track(R4,cs) [expr {$y - 0.15}] $track(L5,cs) [expr {$y + 0.15}]
 
 # Miller capacitor
 # Four 25 um units in two columns. The generator joins each column's plates, so each column
