@@ -17,12 +17,13 @@ XMA2 itn va tail vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps
 XMB1 itp inp tail vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMB2 itp inp tail vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* Load mirror, 10/4 a side
-* Short and wide for a low Vsg (0.89 V at typical, 0.96 V at slow_cold), so that the input pair keeps
-* more than 0.2 V across it down to a 1.4 V supply. A 2/40 load left it 55 mV at slow_cold and moved
-* the input offset by 2.1 mV between 1.8 and 1.4 V.
-XML itn itn vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMR itp itn vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* Load mirror, 10/8 a side
+* Wide for a low Vsg (0.93 V at typical, 1.00 V at slow_cold), so that the input pair keeps about 0.19 V
+* across it down to a 1.4 V supply. A 2/40 load left it 55 mV at slow_cold and moved the input offset
+* by 2.1 mV between 1.8 and 1.4 V. At 10/4 the load's mismatch, which weak inversion refers to the
+* input almost one to one, spread the calibrated codes over 10 to 24 in five samples.
+XML itn itn vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMR itp itn vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * Tail, two bias units
 XMT1 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -32,10 +33,10 @@ XMT2 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 
 * The same device as the load at four times its current, so that itp sits near itn at any supply and
 * the pair sees one drain voltage on both sides. In the latched state, with itp pinned at the tail,
 * they source more than the sink at its capped current, so that state is no DC solution.
-XMC1 aout itp cs vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMC2 aout itp cs vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMC3 aout itp cs vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMC4 aout itp cs vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMC1 aout itp cs vdd sky130_fd_pr__pfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMC2 aout itp cs vdd sky130_fd_pr__pfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMC3 aout itp cs vdd sky130_fd_pr__pfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMC4 aout itp cs vdd sky130_fd_pr__pfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * Second-stage pull-up limit
 * Four stacks of two 2/8 devices on vg feed the second stage. Saturated they would pass several
