@@ -29,14 +29,17 @@ XMR itp itn vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=2
 XMT1 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT2 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Second stage, four load units
-* The same device as the load at four times its current, so that itp sits near itn at any supply and
-* the pair sees one drain voltage on both sides. In the latched state, with itp pinned at the tail,
-* they source more than the sink at its capped current, so that state is no DC solution.
-XMC1 aout itp cs vdd sky130_fd_pr__pfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMC2 aout itp cs vdd sky130_fd_pr__pfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMC3 aout itp cs vdd sky130_fd_pr__pfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMC4 aout itp cs vdd sky130_fd_pr__pfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* Second stage, four 14/8
+* Four times the load's current in 5.6 times its width, so that itp sits near itn at any supply and the
+* pair sees about one drain voltage on both sides. The extra width centres the offset that remains at
+* code 10000 within the code (-0.03 to +0.06 mV). With 10/8 units it sat 7 uV from a decision
+* threshold at slow_cold, and the model and the transistors calibrated to neighbouring codes.
+* In the latched state, with itp pinned at the tail, they source more than the sink at its capped
+* current, so that state is no DC solution.
+XMC1 aout itp cs vdd sky130_fd_pr__pfet_01v8 w=14 l=8 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XMC2 aout itp cs vdd sky130_fd_pr__pfet_01v8 w=14 l=8 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XMC3 aout itp cs vdd sky130_fd_pr__pfet_01v8 w=14 l=8 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XMC4 aout itp cs vdd sky130_fd_pr__pfet_01v8 w=14 l=8 ad=4.06 as=4.06 pd=28.58 ps=28.58
 
 * Second-stage pull-up limit
 * Four stacks of two 2/8 devices on vg feed the second stage. Saturated they would pass several

@@ -87,8 +87,8 @@ set columns {
         {
             {ML p 10 8 vdd itn itn left left}
             {MR p 10 8 vdd itp itn left left}
-            {MC1 p 10 8 aout cs itp left left}
-            {MC2 p 10 8 aout cs itp left left}
+            {MC1 p 14 8 aout cs itp left left}
+            {MC2 p 14 8 aout cs itp left left}
             {MP p 8 2 nbias rd32 vg left left}
         }
     }
@@ -103,8 +103,8 @@ set columns {
             {MLIM3B p 2 8 cs l3 vg left left}
             {MLIM4A p 2 8 vdd l4 vg left left}
             {MLIM4B p 2 8 cs l4 vg left left}
-            {MC3 p 10 8 cs aout itp left left}
-            {MC4 p 10 8 cs aout itp left left}
+            {MC3 p 14 8 cs aout itp left left}
+            {MC4 p 14 8 cs aout itp left left}
         }
     }
 }
