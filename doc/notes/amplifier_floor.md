@@ -46,7 +46,7 @@ The input pair was left alone. The trim step is the DAC's unit current over the 
 
 ## Results
 
-Figures on the schematic come from `signoff sim signoff/lowtide.toml BENCH --corner CORNER --schematic`, and those on the extraction from the same command without `--schematic`, in which `lt_core`, `lt_amp` and `lt_start` are their extracted layouts. The `floor` rows add `--at floor=1.4`.
+Figures on the schematic come from `signoff sim signoff/lowtide.toml BENCH --corner CORNER --schematic`, and those on the extraction from the same command without `--schematic`, in which `lt_core`, `lt_amp` and `lt_start` are their extracted layouts. The `floor` rows add `--at vfloor=1.4`.
 
 | Figure | typical | slow_cold | fast_hot | Netlist |
 |---|---|---|---|---|
