@@ -46,7 +46,7 @@ In the layout the load and two second-stage devices sit in column 4 above MP, an
 
 ## Results
 
-Every figure comes from `signoff sim signoff/lowtide.toml BENCH --corner CORNER`, in which `lt_core`, `lt_amp` and `lt_start` are their extracted layouts, unless the row says otherwise. The `floor` rows add `--at floor=1.4`.
+Every figure comes from `signoff sim signoff/lowtide.toml BENCH --corner CORNER`, in which `lt_core`, `lt_amp` and `lt_start` are their extracted layouts, unless the row says otherwise. The `floor` rows add `--at vfloor=1.4`.
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
