@@ -31,7 +31,10 @@ cok core_ok 0 5f
 * Thermal voltage times ln 8, the expected drop across R1
 bptat ptat 0 v=8.617333e-5*(temper+273.15)*ln(8)
 
-.tran 0.2u 500u 0 2u
+* Keep the step at 1 us
+* With 2 us the 1.4 V point at typical jumped into a false state with the Rz chain near -815 kV, where
+* the kit's res_xhigh_po model turns negative, and the core stayed off.
+.tran 0.2u 500u 0 1u
 
 .control
 save vref ptat xlt.va xlt.vb xlt.xcore.qe vdd xlt.xamp.rd32 xlt.vbe xlt.vg xlt.itp xlt.aout xlt.nbias xlt.xamp.cs xlt.xcore.p1a1 xlt.xcore.p1a2 xlt.xcore.p1a3 xlt.xcore.p1a4 xlt.xcore.p1a5 xlt.xcore.p1a6 xlt.xcore.p1a7 xlt.xcore.p1a8 xlt.xcore.p1a9 xlt.xcore.p1b1 xlt.xcore.p1b2 xlt.xcore.p1b3 xlt.xcore.p1b4 xlt.xcore.p1b5 xlt.xcore.p1b6 xlt.xcore.p1b7 xlt.xcore.p1b8 xlt.xcore.p1b9 xlt.xcore.p2a1 xlt.xcore.p2a2 xlt.xcore.p2a3 xlt.xcore.p2a4 xlt.xcore.p2a5 xlt.xcore.p2a6 xlt.xcore.p2a7 xlt.xcore.p2a8 xlt.xcore.p2a9 xlt.xcore.p2b1 xlt.xcore.p2b2 xlt.xcore.p2b3 xlt.xcore.p2b4 xlt.xcore.p2b5 xlt.xcore.p2b6 xlt.xcore.p2b7 xlt.xcore.p2b8 xlt.xcore.p2b9 xlt.xcore.p3a1 xlt.xcore.p3a2 xlt.xcore.p3a3 xlt.xcore.p3a4 xlt.xcore.p3a5 xlt.xcore.p3a6 xlt.xcore.p3a7 xlt.xcore.p3a8 xlt.xcore.p3a9 xlt.xcore.p3b1 xlt.xcore.p3b2 xlt.xcore.p3b3 xlt.xcore.p3b4 xlt.xcore.p3b5 xlt.xcore.p3b6 xlt.xcore.p3b7 xlt.xcore.p3b8 xlt.xcore.p3b9
