@@ -10,7 +10,7 @@ The units are mirrored from a reference current that must track the input pair's
 
 The reference is one `nfet_01v8` follower on `va` (XMF1 to XMF4) into 46.6 MΩ of `res_xhigh_po` (XRF1 to XRF20). Its source voltage is `va` minus the follower's gate-source voltage. `va` falls with temperature, and in deep weak inversion the gate-source voltage falls too, by an amount that grows as the current density drops. The follower's width therefore sets the balance of the two. At 128/0.5 and about 6.8 nA the source voltage (0.32 V) falls by about 4 % from 0 to 70 C, which leaves the LSB flat within 1.3 % at every corner.
 
-The follower's drain current flows through a 2:1 PMOS mirror (XMPD1, XMPD2 and XMPC) into a replica of 32 NMOS units (XMR1 to XMR32), whose gate `nref` drives the 32 DAC units. Identical 1/3 units in the replica and the DAC keep the ratio exact at any temperature. The units sit in deep weak inversion at about 0.1 nA, where matching depends only on gate area.
+The follower's drain current flows through a 2:1 PMOS mirror (XMPD1, XMPD2 and XMPC) into a replica of 32 NMOS units (XMR1 to XMR32), whose gate `nref` drives the 32 DAC units. Identical 2/6 units in the replica and the DAC keep the ratio exact at any temperature. The units sit in deep weak inversion at about 0.1 nA, where matching depends only on gate area.
 
 Three additions keep the DAC steady:
 
@@ -18,7 +18,7 @@ Three additions keep the DAC steady:
 - The mirror copy has a PMOS cascode XMPK with its gate on `pc`. The copy then sees the difference of two source-gate voltages (about 0.19 V) at any supply.
 - Five small PMOS devices in series on `vg` (XMPL1 to XMPL5) feed the reference leg. They pass a few times its current while the core runs and cut the DAC off when the core stops.
 
-One more unit, the half-step unit (XMUH with its cascode XMKH), sinks from `itp` through the switch XSH only while `cal` is high. Every comparison is then made half a step from the code under test, so the successive approximation ends with a residual within half a step on either side of zero instead of anywhere from zero to one whole step. In normal operation the switch is open and the unit takes no current from the amplifier. The side matters. A first version instead took the offset unit off `itp` during comparisons, which moved every comparison half a step the other way and ended at 0.352 to 0.376 mV at the three corners, more than one step.
+One more unit, the half-step unit (XMUH with its cascode XMKH), sinks from `itp` through the switch XSH only while `cal` is high. Every comparison is then made half a step from the code under test, so the successive approximation ends with a residual within half a step on either side of zero instead of anywhere from zero to one whole step. In normal operation the switch is open and the unit takes no current from the amplifier. The side matters. A first version instead took the offset unit off `itp` during comparisons, which moved every comparison half a step the other way and ended at 0.352 to 0.376 mV at the three corners, more than one step. While `cal` is low, the unit sinks from `vg` through XSHD instead, driven by a local inverter (XIHN, XIHP), so that its cascode drain `dh` stays within about 0.1 V of `itp` and no charge is drawn from `itp` when the comparison starts.
 
 The switches are minimum `nfet_01v8` pairs driven by `t<i>` and `t<i>_b` from `lt_ctrl`. Both sides of a pair sit at nearly the same voltage, so an open switch passes no current.
 
@@ -44,10 +44,11 @@ The switches are minimum `nfet_01v8` pairs driven by `t<i>` and `t<i>_b` from `l
 | XMPL1 to XMPL5 | `pfet_01v8` 0.5/8, five in series | Small load on `vg`. No device is longer than 8 µm (see `long_pfet_stacks.md`), and W = 0.5 because 0.42 stops at ss |
 | XMPD1, XMPD2, XMPC | `pfet_01v8` 2/10 | 2:1 ratio gives a 3.4 nA copy, which charges `nref` quickly at power-up. W = 2 avoids the 1 µm bin that stops at ss |
 | XMPK | `pfet_01v8` 20/0.5 | Wide, so its source-gate voltage is about 0.19 V below the diode's |
-| XMR1 to XMR32, 32 units | `nfet_01v8` 1/3 | 3 µm² gives σ(ΔI/I) of about 6 % in weak inversion, and keeps the gate capacitance on `nref` low |
+| XMR1 to XMR32, XMU0_1 to XMU4_16, XMUC, XMUH | `nfet_01v8` 2/6 | 12 µm² gives σ(ΔI/I) of about 3 % in weak inversion. `nref` is within 1 mV of its final level 300 µs into a 20 µs power-up at slow_cold, as the first comparison starts |
 | XMK0 to XMK4, XMKC | `nfet_01v8` 2^i × 2/0.5, 2/0.5 | Width in proportion to the bit current, so every unit drain sits at the same voltage |
-| XS0N to XS4P, XSH | `nfet_01v8` 0.42/0.5 | Minimum switch, same as the drivers in `lt_ctrl` |
-| XMUH, XMKH | `nfet_01v8` 1/3 and 2/0.5 | The same unit and cascode as the offset unit |
+| XS0N to XS4P, XSH, XSHD | `nfet_01v8` 0.42/0.5 | Minimum switch, same as the drivers in `lt_ctrl` |
+| XIHN, XIHP | `nfet_01v8`, `pfet_01v8` 0.42/0.5 | Inverter for XSHD. A `pfet_01v8` switch gated by `cal` did not conduct with its source at `vg` |
+| XMUH, XMKH | `nfet_01v8` 2/6 and 2/0.5 | The same unit and cascode as the offset unit |
 
 The follower resistor is 14.8 mm of 0.69 µm strip, about 3.6 times the length of R2 in the core. Its length is about 0.32 V divided by the follower current. Within the 15 nA budget the follower could take about 10.5 nA, which would shorten the resistor by a third and needs a follower 1.5 times as wide to keep the temperature slope.
 
@@ -65,6 +66,50 @@ One step is about 3.7 mV at `vref`. The row `trim_step_drift` holds the drift to
 
 The tables of an earlier revision (DNL and INL over all 32 codes, DAC mismatch alone, supply current and line figures of the block) were measured on the first DAC, with 1/20 units and an 8:1 mirror, and were not run again on this one. They are left out.
 
+## Residual over mismatch
+
+After calibration the closed-loop input difference `vb − va` (the `powerup` figure `residual_mv`) should stay within half a step of zero, about 0.175 mV. Over mismatch it did not: the landed DAC, with 1/3 units and the half-step switch alone, ended at 0.033 to 0.265 mV over 20 samples at typical, and 15 of the 20 residuals were positive. Two causes were found, and the first was the larger.
+
+### Charge drawn from itp at each comparison
+
+While `cal` was low, nothing held the half-step unit's cascode drain `dh`, so the unit pulled it to ground. When `cal` rose, XSH recharged `dh` from `itp`, which dropped `itp` by 4.4 mV at typical. The open-loop amplifier integrated that drop as if the half step were about 0.12 mV larger. The search therefore kept bits whose closed-loop margin lay up to 0.1 mV on the other side, and residuals piled up on the positive side of zero.
+
+The comparator's threshold was measured with the code held at 17 at typical, without mismatch, by a current injected into `itp` and a single 40 µs comparison after 280 µs of closed loop. It is given as the closed-loop `vb − va` with the half-step unit on at which the comparator changes its decision. Zero is the ideal.
+
+| Circuit | Threshold |
+|---|---|
+| Landed, half-step switched by `cal` | +0.082 mV |
+| Landed, half-step unit held on through the closed loop | −0.041 mV |
+| Half-step unit sinking from `vg` while `cal` is low (XSHD) | −0.035 mV |
+
+The unit now sinks from `vg` while `cal` is low, which sits about 0.1 V below `itp`, and the kick is gone. `vg` can take the 0.1 nA because the second stage drives it through the hold switch whenever `cal` is low.
+
+The same cause shows in held-code runs of single samples. Each was calibrated, then held at the code found and at its neighbours, with and without the half-step unit on. Figures are `vb − va` in mV on the landed circuit at typical.
+
+| Sample | Code | Code − 1 | Code | Code + 1 | Code, half step on | Finding |
+|---|---|---|---|---|---|---|
+| 710001 | 15 | −0.136 | +0.260 | +0.537 | +0.076 | bit 0 kept against the closed loop, code 14 would leave 0.136 |
+| 710002 | 18 | −0.144 | +0.209 | +0.605 | +0.026 | bit 1 kept against the closed loop, code 17 would leave 0.144 |
+| 710009 | 18 | −0.114 | +0.227 | +0.596 | +0.046 | bit 1 kept against the closed loop, code 17 would leave 0.114 |
+| 710008 | 16 | −0.296 | +0.265 | +0.625 | +0.098 | step from 15 to 16 of 0.562 mV, no code within 0.26 mV |
+
+### Steps at the major transitions
+
+Sample 710008 shows the second cause. The 31 units that change sides between codes 01111 and 10000 each carry their own mismatch, so that step has a sigma of the unit's sigma times √31. In a DC run of 100 devices at 0.1 nA, 1/3 units gave 6.1 % and 2/6 units 3.0 % sigma of current, so the step at that transition has a sigma of 33 % with 1/3 units and 17 % with 2/6 units. A step of 1.6 nominal steps leaves a gap that no search can close. The units are now 2/6 in the replica and in the DAC. The unit current is still the copy current over 32, so the LSB does not change, and the extra gate area on `nref` is charged in about 300 µs at slow_cold, before the first comparison.
+
+### Results
+
+The runs below are `signoff sim signoff/lowtide.toml trim --corner CORNER --samples N --seed S -j 2` on the schematic of `lt_trim`. The device order changed between the two circuits, so a seed draws different mismatch in each, and only the distributions compare.
+
+| Circuit | Corner | Seed, samples | Residual | Above 0.175 mV | Mean of `vb − va` | Spread after calibration |
+|---|---|---|---|---|---|---|
+| Landed | typical | 71, 20 | 0.033 to 0.265 mV | 7 | +0.106 mV | 0.547 % |
+| Now | typical | 71, 40 | 0.001 to 0.238 mV | 9 | −0.050 mV | 0.495 % |
+| Now | slow_cold | 73, 10 | 0.033 to 0.169 mV | 0 | −0.065 mV | 0.436 % |
+| Now | fast_hot | 73, 10 | 0.028 to 0.222 mV | 2 | +0.052 mV | 0.452 % |
+
+Every residual is within the one-step limit of 0.35 mV, but the residual is not yet within half a step at typical and fast_hot. The remaining bias has moved to the readout. During a comparison `aout` starts from the level of `vg` (0.645 V at typical) and must cross the threshold of the readout NAND in `lt_ctrl` (about 0.78 V) within 40 µs. Over that window the open-loop gain is about 2.4 V per mV, so the gap alone moves the threshold by about −0.05 mV at typical. `vg` follows the supply and the NAND threshold follows about half of it, so the gap, and with it the sign of the bias, changes between corners. Removing it needs a readout whose threshold follows `vg`, or a longer comparison, and neither is in `lt_trim`.
+
 ## Operating-point hazards
 
 An operating point that is seeded only on `vg`, `va`, `vb`, `vref` and `nbias` can settle in a false state. In these runs that happened at ff 0 C for the first operating point in a deck, and at tt 0 C for code 0. The false states were either the zero-current state or a solution with `vref` between 1.9 and 2.4 V and negative supply current, which no circuit can reach. Seeding `itn`, `itp` and `aout` as well, and the DAC's `fs` (0.33 V), `pc` (vdd − 0.85 V), `pl` (vdd − 0.02 V) and `nref` (0.35 V), found the working point in every run here. Check `vref` and the core current in any DC deck that holds a code.
@@ -73,7 +118,7 @@ The default tolerances are too loose for this block. With `reltol=1e-3`, `vb −
 
 ## Caveats
 
-- DNL, INL and the DAC's own mismatch were not measured again after the units changed to 1/3.
+- DNL and INL over all 32 codes were not measured on the 2/6 units. The steps next to the calibrated codes are in the residual section.
 - The absolute step follows the follower's source voltage, so the range in millivolts differs a little between corners.
 
 ## Design history
@@ -89,3 +134,4 @@ The default tolerances are too loose for this block. With `reltol=1e-3`, `vb −
 | In the power-up with the logic, the calibration found wrong codes, and `vref` at typical ended 50 mV low on the 20 µs ramp | With 1/20 units and an 8:1 mirror, `nref` carried about 7 pF and was charged by 0.84 nA, so it was still rising 450 µs after the ramp and the DAC carried almost no current during the decisions | Units of 1/3 and a 2:1 mirror into 32 replica units. `nref` settles within 100 µs of the ramp at typical, and the power-up at typical ends at code 10000 on both ramps |
 | The inner node of the 0.5/20 supply limiter fell to −2.5 V during a 20 µs power-up at typical and 0 C | The kit's `pfet_01v8` model above L = 8 µm misbehaves in series stacks (see `long_pfet_stacks.md`) | Five 0.5/8 devices in series |
 | The calibrated residual at the amplifier input reached 0.350 mV at typical and 0.371 mV at slow_cold, more than one step (0.347 and 0.341 mV) | A successive approximation on a plain DAC leaves a residual from zero to one whole step, and a comparator offset of a few microvolts pushes it past one step | The half-step unit on `itp` during comparisons. The same runs end at 0.011 and 0.019 mV, and over 20 mismatch samples at typical the largest residual fell from 0.383 to 0.275 mV and the calibrated spread from 0.39 % to 0.36 % sigma over mean (schematic, `trim` bench) |
+| Over 20 mismatch samples at typical the calibrated residual reached 0.265 mV, and 15 of the 20 residuals were positive | The idle half-step unit pulled `dh` to ground, and recharging it from `itp` at each rise of `cal` acted as about 0.12 mV more half step. The step from 01111 to 10000 had a sigma of 33 % with 1/3 units | XSHD holds `dh` at `vg` while `cal` is low, and every unit is 2/6. Over 40 samples at typical the residual reached 0.238 mV, now limited by the readout's threshold (residual section) |
