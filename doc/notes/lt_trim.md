@@ -62,6 +62,8 @@ The figures below come from the `trimstep` command (`signoff sim signoff/lowtide
 | slow_cold | 0.3409 | 0.59 % |
 | fast_hot | 0.3503 | 1.13 % |
 
+With the 2/6 units and the extracted `lt_core`, `lt_amp` and `lt_start`, the same command gives steps of 0.3467, 0.3417 and 0.3500 mV and largest drifts of 1.05, 0.82 and 1.29 % at typical, slow_cold and fast_hot.
+
 One step is about 3.7 mV at `vref`. The row `trim_step_drift` holds the drift to 2 % at every corner in CI, and the `trim` bench prints the code that each mismatch sample calibrates to.
 
 The tables of an earlier revision (DNL and INL over all 32 codes, DAC mismatch alone, supply current and line figures of the block) were measured on the first DAC, with 1/20 units and an 8:1 mirror, and were not run again on this one. They are left out.
@@ -74,7 +76,7 @@ After calibration the closed-loop input difference `vb − va` (the `powerup` fi
 
 While `cal` was low, nothing held the half-step unit's cascode drain `dh`, so the unit pulled it to ground. When `cal` rose, XSH recharged `dh` from `itp`, which dropped `itp` by 4.4 mV at typical. The open-loop amplifier integrated that drop as if the half step were about 0.12 mV larger. The search therefore kept bits whose closed-loop margin lay up to 0.1 mV on the other side, and residuals piled up on the positive side of zero.
 
-The comparator's threshold was measured with the code held at 17 at typical, without mismatch, by a current injected into `itp` and a single 40 µs comparison after 280 µs of closed loop. It is given as the closed-loop `vb − va` with the half-step unit on at which the comparator changes its decision. Zero is the ideal.
+The comparator's threshold was measured with the code held at 17 at typical, without mismatch, by a current injected into `itp` and a single 40 µs comparison after 280 µs of closed loop, on the 1/3 units. It is given as the closed-loop `vb − va` with the half-step unit on at which the comparator changes its decision. Zero is the ideal.
 
 | Circuit | Threshold |
 |---|---|
@@ -108,7 +110,7 @@ The runs below are `signoff sim signoff/lowtide.toml trim --corner CORNER --samp
 | Now | slow_cold | 73, 10 | 0.033 to 0.169 mV | 0 | −0.065 mV | 0.436 % |
 | Now | fast_hot | 73, 10 | 0.028 to 0.222 mV | 2 | +0.052 mV | 0.452 % |
 
-Every residual is within the one-step limit of 0.35 mV, but the residual is not yet within half a step at typical and fast_hot. The remaining bias has moved to the readout. During a comparison `aout` starts from the level of `vg` (0.645 V at typical) and must cross the threshold of the readout NAND in `lt_ctrl` (about 0.78 V) within 40 µs. Over that window the open-loop gain is about 2.4 V per mV, so the gap alone moves the threshold by about −0.05 mV at typical. `vg` follows the supply and the NAND threshold follows about half of it, so the gap, and with it the sign of the bias, changes between corners. Removing it needs a readout whose threshold follows `vg`, or a longer comparison, and neither is in `lt_trim`.
+Every residual is within the one-step limit of 0.35 mV, but the residual is not yet within half a step at typical and fast_hot. The remaining bias has moved to the readout. During a comparison `aout` starts from the level of `vg` (0.645 V at typical) and must cross the threshold of the readout NAND in `lt_ctrl` (about 0.78 V) within 40 µs. Over that window the open-loop gain is about 2.4 V per mV, so the gap alone moves the threshold by about −0.05 mV at typical. `vg` follows the supply and the NAND threshold follows about half of it, so the gap, and with it the sign of the bias, changes between corners. With the 2/6 units, measured in the same way, the threshold is −0.037 mV at typical and +0.019 mV at fast_hot. Removing it needs a readout whose threshold follows `vg`, or a longer comparison, and neither is in `lt_trim`.
 
 ## Operating-point hazards
 
