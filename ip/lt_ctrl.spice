@@ -36,11 +36,39 @@ XIT4N t4 t4_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.
 XIT4P t4 t4_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Comparator readout
-* A NAND with cal, so that aout, which sits near mid-supply in normal operation, draws no crowbar
-* current once calibration is over. cmp is high when aout is high during calibration.
-XRNA rd_b aout rdn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* A PMOS pair compares aout with vg, where the hold switch left it when cal rose, so the decision
+* falls at the closed loop's balance at every corner. Reading aout against a gate threshold at about
+* half the supply left a bias of -0.04 to +0.02 mV at the amplifier input that changed sign between corners.
+* Both inputs are gates only, because vg floats on its own capacitance during the decision.
+* The stage runs only while cal is high and rdo is held low otherwise, so it draws nothing after ready.
+
+* Enable switch, minimum size at L = 0.5 for low leakage after ready
+XRS rs cal_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* Tail on vg
+* Its current follows the core's over corners. The detector's 0.5/8 size, because W = 0.42 and
+* W = 1 stop at ss at long lengths.
+XRT rtail vg rs vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.6 ps=1.6
+
+* Input pair, 1/2
+* Its few millivolts of mismatch are worth a few microvolts at the amplifier input after 40 us of
+* open-loop gain. Small overlap keeps the kick onto aout at cal rise small.
+XRA rdm aout rtail vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRB rdo vg rtail vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Mirror load, 1/2 for output resistance
+XRMD rdm rdm vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRMO rdo rdm vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Output clear, minimum size
+XRCL rdo cal_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* Readout gating
+* A NAND with cal keeps cmp low and every gate idle once calibration is over. cmp is high when
+* aout is above vg during calibration.
+XRNA rd_b rdo rdn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XRNB rdn cal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XRPA rd_b aout vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRPA rd_b rdo vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XRPB rd_b cal vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XRON cmp rd_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XROP cmp rd_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -63,5 +91,8 @@ XDOP core_ok det_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 
 CWCALB cal_b vss 10f
 CWDET det vss 5f
 CWRD rd_b vss 5f
+CWRT rtail vss 2f
+CWRM rdm vss 2f
+CWRO rdo vss 3f
 
 .ends lt_ctrl
