@@ -110,7 +110,7 @@ The runs below are `signoff sim signoff/lowtide.toml trim --corner CORNER --samp
 | Now | slow_cold | 73, 10 | 0.033 to 0.169 mV | 0 | −0.065 mV | 0.436 % |
 | Now | fast_hot | 73, 10 | 0.028 to 0.222 mV | 2 | +0.052 mV | 0.452 % |
 
-Every residual is within the one-step limit of 0.35 mV, but the residual is not yet within half a step at typical and fast_hot. The remaining bias has moved to the readout. During a comparison `aout` starts from the level of `vg` (0.645 V at typical) and must cross the threshold of the readout NAND in `lt_ctrl` (about 0.78 V) within 40 µs. Over that window the open-loop gain is about 2.4 V per mV, so the gap alone moves the threshold by about −0.05 mV at typical. `vg` follows the supply and the NAND threshold follows about half of it, so the gap, and with it the sign of the bias, changes between corners. With the 2/6 units, measured in the same way, the threshold is −0.037 mV at typical and +0.019 mV at fast_hot. Removing it needs a readout whose threshold follows `vg`, or a longer comparison, and neither is in `lt_trim`.
+Every residual is within the one-step limit of 0.35 mV, but the residual is not yet within half a step at typical and fast_hot. The remaining bias has moved to the readout. During a comparison `aout` starts from the level of `vg` (0.645 V at typical) and must cross the threshold of the readout NAND in `lt_ctrl` (about 0.78 V) within 40 µs. Over that window the open-loop gain is about 2.4 V per mV, so the gap alone moves the threshold by about −0.05 mV at typical. `vg` follows the supply and the NAND threshold follows about half of it, so the gap, and with it the sign of the bias, changes between corners. With the 2/6 units, measured in the same way, the threshold is −0.037 mV at typical and +0.019 mV at fast_hot. Removing it needs a readout whose threshold follows `vg`, or a longer comparison, and neither is in `lt_trim`. The readout now compares `aout` with `vg` (`readout.md`), which brought the nominal threshold to +0.011 mV at typical and +0.012 mV at fast_hot.
 
 ## Operating-point hazards
 

@@ -38,7 +38,7 @@ During each decision `cal` is high for four clock periods (40 µs). The non-inve
 The bench needs three things that the chip does not have, all of them outside the IP and silent:
 
 - A 1 GΩ resistor ties `vg` at DC to the level that the closed loop left. Above about 30 Hz `vg` floats on the mirror gates as it does on the chip. The level is corrected once for the leakage into `vg`, which flows through the 1 GΩ.
-- A DC servo feeds `itp` (the node that the trim DAC feeds) with the current that holds `aout` at half the supply, near the readout's threshold. No trim code holds the open-loop amplifier off its rails, so without it the gain would be that of a saturated stage. The servo's filter leaves a loop gain below 1e-6 at 0.1 Hz, so the gain and noise runs see the comparator open loop. The servo current, referred to the input, is the distance of this decision from its threshold.
+- A DC servo feeds `itp` (the node that the trim DAC feeds) with the current that held `aout` at half the supply, near the threshold of the NAND readout that these runs were made with (the readout now compares `aout` with `vg`, `readout.md`). No trim code holds the open-loop amplifier off its rails, so without it the gain would be that of a saturated stage. The servo's filter leaves a loop gain below 1e-6 at 0.1 Hz, so the gain and noise runs see the comparator open loop. The servo current, referred to the input, is the distance of this decision from its threshold.
 - A test current into the non-inverting gate gives the gain from the gate difference (`inp` − `va`) to `aout`, through which the output noise is referred to the input.
 
 The bench prints the guard figures at the closed-loop point and again with `vg` held, and `bench/records.toml` holds all four to the same ranges as above.
