@@ -58,3 +58,15 @@ The gates of the trim DAC's unit cascodes (every bit, the offset unit and the ha
 | Block | Ports before | Ports now |
 |---|---|---|
 | `lt_trim` | `vdd vss vg va t0 t1 t2 t3 t4 t0_b t1_b t2_b t3_b t4_b itp itn cal` | `vdd vss vg va vb t0 t1 t2 t3 t4 t0_b t1_b t2_b t3_b t4_b itp itn cal` |
+
+## The supply floor
+
+The project's own rows hold `vref` down to a 1.4 V supply (`supply_floor.md`). Held-code runs split the loss at 1.4 V between the output leg P3 and the amplifier's first stage, with the trim DAC's share under 0.01 mV. Three blocks changed, and no port changed.
+
+- `lt_amp`: the first stage's load, five 2/8 PMOS devices in series a side (2/40), is one 10/8 device a side, and the second stage is four 14/8 units instead of four stacks of two 2/8. The load's Vsg falls by about 0.2 V, so the input pair and the DAC's unit cascodes stay saturated at 1.4 V, and the input offset moves by 0.015 to 0.032 mV from 1.8 to 1.4 V instead of 0.77 to 2.14 mV (`amplifier_floor.md`).
+- `lt_trim`: every DAC unit is 2/6 instead of 1/3, which halves the unit's current mismatch and the step error at the major transitions. While `cal` is low the half-step unit sinks from `vg` through a new switch instead of pulling its drain to ground, so the rise of `cal` no longer takes charge from `itp` (`lt_trim.md`).
+- `lt_ctrl`: the comparator readout compares `aout` with `vg` in a PMOS pair that runs only while `cal` is high, instead of a NAND whose threshold sat at about half the supply (`readout.md`).
+
+The low-voltage cascode mirror for P1 and P2 was built and drawn but is not landed (`core_cascode.md`), so the output leg still limits the held-code rows at 1.4 V.
+
+Every power-up now ends 300 us after `ready`, the power-up deck releases reset from a named threshold `vpor`, and the benches `floor` and `sag` are new.
