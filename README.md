@@ -24,47 +24,58 @@ Lowtide is an always-on 1.2 V class bandgap reference for SKY130 that draws abou
 
 ## Results
 
-Every figure below comes from `signoff run signoff/lowtide.toml` in a clean clone, the run that `make test` makes in CI, here a clean clone of commit `fa29562` (18 min 5 s, `SIGNOFF PASS` on all four configurations). In every bench `lt_core`, `lt_amp` and `lt_start` are their extracted layouts (Magic, capacitance only), and `lt_vout`, `lt_trim` and `lt_ctrl` are their schematics with estimated wire loads and junction areas. signoff prints such rows as "on the schematic" because not every block is drawn. The model's rows compare the real-number model with that same netlist, the logic rows come from the RTL and the model in Icarus, and the flow rows from the routed layout of `lt_cal`. Limits are the specification's, and the project's own rows hold the guards, the residual, the restarts and the model's trim reach. The datasheet, `doc/datasheet.md`, holds the same table with the source of each figure, the noise estimates and the plots.
+The figures below come from `signoff run signoff/lowtide.toml` in the CI run (`.ci/run`, empty home folder) of a clean clone of commit `bf960ed`. That run failed two things that the next commit mended: the model's agreement at its check point of 1.5 V, and the two bias-leg guards, whose rows lacked the floor parameter. Their figures come from `signoff sim signoff/lowtide.toml model` and `floor` at the three corners after the fix. In every bench `lt_core`, `lt_amp` and `lt_start` are their extracted layouts (Magic, capacitance only), and `lt_vout`, `lt_trim` and `lt_ctrl` are their schematics with estimated wire loads and junction areas. signoff prints such rows as "on the schematic" because not every block is drawn. Limits are the specification's, and the rows marked "own" are the project's. The datasheet, `doc/datasheet.md`, gives the same figures with their source.
 
 | Figure | Limit | Result, worst case | Where | Run |
 |---|---|---|---|---|
-| Settled Vref after power-up and calibration | 1.14 to 1.26 V | 1.2197 to 1.2265 V | every corner, both ramps, both start-up charges | `powerup` |
-| Supply current after ready | at most 400 nA | 311.1 nA (418.8 nA at fast_hot, 244.3 nA at slow_cold) | typical, 1.8 V, 27 C | `powerup` |
+| Settled Vref after power-up and calibration | 1.14 to 1.26 V | 1.2203 to 1.2265 V | every corner, both ramps, both start-up charges | `powerup` |
+| Supply current after ready | at most 400 nA | 311.2 nA | typical, 1.8 V, 27 C | `powerup` |
 | Ready after the supply crosses 1.62 V | at most 2 ms | 0.989 ms | fast_hot, 20 us ramp | `powerup` |
-| Vref at ready against its settled value | at most 0.5 % | 9.6e-7 % | slow_cold | `powerup` |
+| Vref at ready against its settled value | at most 0.5 % | 1.9e-6 % | slow_cold | `powerup` |
 | Start-up circuit current after ready | at most 2 nA | 0.0125 nA | fast_hot | `powerup` |
-| Residual input offset after calibration | at most 0.35 mV (one step) | 0.019 mV, code 17 at every corner | slow_cold | `powerup` |
-| Core start-up after the supply crosses 1.62 V, logic in reset | at most 500 us | 81.5 us | slow_cold, 20 us ramp, C1 at half supply | `startup` |
-| Loop phase margin, Miller capacitor connected | at least 50 deg | 72.2 deg (76.1 typical, 79.4 slow_cold) | fast_hot | `loop` |
-| Vref spread after calibration, sigma over mean of 20 seeds | at most 0.667 % (3 sigma 2 %) | 0.354 % | typical, mismatch | `trim` |
-| Vref spread before calibration | printed only | 1.088 % | typical, mismatch | `trim` |
-| Temperature coefficient after calibration, 0 to 70 C, resistor TC restored | at most 60 ppm/C | 18.3 ppm/C (17.8 at slow_cold) | fast_hot | `tempco` |
-| Temperature coefficient at typical (stretch) | at most 30 ppm/C | 17.9 ppm/C | typical | `tempco` |
-| Temperature coefficient over 10 mismatch samples, each calibrated | at most 60 ppm/C | 27.7 ppm/C (11.1 at best) | typical, mismatch | `tempco` |
-| Trim step drift over 0 to 70 C | at most 2 % | 1.09 % | fast_hot | `trimstep` |
-| Vref change over 1.62 to 1.98 V | at most 3 mV | 1.20 mV | slow_cold | `line` |
-| Supply rejection at 1 kHz (stretch), code 10000 | at least 40 dB | 40.5 dB (47.8 typical, 52.2 fast_hot) | slow_cold | `psrr` |
-| Unknown outputs of the logic after reset | 0 | 0 | Icarus | `logic` |
-| Failed checks of the logic testbench around the model | 0 | 0 | Icarus | `logic` |
-| Model against transistors, settled Vref | at most 3 mV | 0.028 mV, code 17 in both at every corner | fast_hot | `model` |
-| Model's trim reach below and above code 10000 | at least 5 mV | 5.24 mV | slow_cold | `model` |
+| Residual input offset after calibration (own) | at most 0.35 mV | 0.048 mV, code 16 at every corner | fast_hot | `powerup` |
+| Core start-up after the supply crosses 1.62 V, logic in reset | at most 500 us | 72.0 us | slow_cold, 20 us ramp, C1 at half supply | `startup` |
+| Loop phase margin, Miller capacitor connected | at least 50 deg | 74.1 deg (79.2 at best) | fast_hot | `loop` |
+| Vref spread after calibration, sigma over mean of 20 seeds | at most 0.667 % | 0.350 % | typical, mismatch | `trim` |
+| Vref spread before calibration | printed only | 1.034 % | typical, mismatch | `trim` |
+| Temperature coefficient after calibration, 0 to 70 C, resistor TC restored | at most 60 ppm/C | 13.8 ppm/C | fast_hot | `tempco` |
+| Temperature coefficient at typical (stretch) | at most 30 ppm/C | 12.3 ppm/C | typical | `tempco` |
+| Temperature coefficient over 10 mismatch samples, each calibrated (own) | at most 60 ppm/C | 51.2 ppm/C (11.4 at best) | typical, mismatch | `tempco` |
+| Trim step drift over 0 to 70 C (own) | at most 2 % | 1.31 % | fast_hot | `trimstep` |
+| Vref change over 1.62 to 1.98 V | at most 3 mV | 0.57 mV | slow_cold | `line` |
+| Supply rejection at 1 kHz (stretch), code 10000 | at least 40 dB | 45.9 dB (57.1 at best) | slow_cold | `psrr` |
+| Model against transistors, settled Vref, at 35 C and 1.7 V and at 50 C and 1.5 V | at most 3 mV | 0.896 mV (0.028 mV at the fitted point) | fast_hot | `model` |
+| Model's trim reach below and above code 10000 (own) | at least 5 mV | 5.26 mV | slow_cold | `model` |
+| Unknown outputs of the logic after reset, failed checks of its testbench | 0 | 0 and 0 | Icarus | `logic` |
 | Routing, DRC and antenna violations of `lt_cal` | 0 | 0 | sky130_fd_sc_hd | `flow` |
 | Setup and hold slack of `lt_cal`, 5 % derate | at least 0 ns | 4997.7 and 0.194 ns | slow and fast Liberty | `flow` |
-| Vref after a dip to 0.6 V for 50 us | 1.14 to 1.26 V | 1.2197 to 1.2265 V | every corner | `repower` |
-| Ready after the supply rises again | at most 2 ms | 0.988 ms | typical | `repower` |
-| Core start-up after a 1 ms fall to 0 V and 200 us low | at most 500 us | 73.6 us | slow_cold | `discharge` |
-| Core current and Vref 1 ms after release from `vg` = 0.05 V | 0.7 to 1.4 of VT ln 8 / R1, 1.1 to 1.35 V | 1.032, 1.2158 V | fast_hot | `latch` |
-| Largest node excursion beyond the rails, every transient | at most 0.3 V | 0.089 V | fast_hot, C1 at half supply | `powerup`, `startup` |
+| Vref after a dip to 0.6 V for 50 us (own) | 1.14 to 1.26 V | 1.2203 to 1.2265 V | every corner | `repower` |
+| Core start-up after a 1 ms fall to 0 V (own) | at most 500 us | 71.4 us | slow_cold | `discharge` |
+| Largest node excursion beyond the rails, every transient (own) | at most 0.3 V | 0.088 V | fast_hot | `powerup`, `startup` |
 
-Over fixed-seed mismatch samples at slow_cold and fast_hot (the 20 us ramp with C1 at half supply, five power-ups and ten start-ups a corner), Vref settled at 1.2133 to 1.2378 V, ready came 0.985 to 0.989 ms after the crossing, the residual stayed at or below 0.214 mV, and the core started within 86.7 us. The 20 calibrated codes at typical span 9 to 22. The guard rows (drop across R1 over VT ln 8 between 0.7 and 1.4, Vref between 1.1 and 1.35 V) hold in every run of `startup`, `loop`, `line`, `psrr`, `latch` and `discharge`.
+### Extended supply range
 
-The supply rejection at 1 kHz is met at code 10000 only. At slow_cold a part calibrated to code 10110 rejects 36.6 dB, and this stays on the pending list (`doc/notes/psrr.md`). The supply current at fast_hot is above 400 nA: 418.8 nA in CI and 468.8 nA with the resistor temperature coefficient restored (`tc_effect` in `bench/records.toml`, `doc/notes/resistor_tc.md`). The specification binds the supply current at typical only, where it is 311.1 nA.
+The specification's supply range is 1.62 to 1.98 V. The project's own rows hold the range down to 1.4 V, for a power-sequencing domain whose supply sags (`doc/notes/supply_floor.md`).
 
-Four planted faults run in every `signoff run`, each a patch in `tests/faults/` applied to a copy of the project:
+| Figure | Limit | Result, worst case | Where | Run |
+|---|---|---|---|---|
+| Power-up to 1.4 V with reset released at 1.35 V: residual after calibration | at most 0.35 mV | 0.045 mV, code 16 | slow_cold | `powerup` |
+| The same: settled Vref, ready | 1.14 to 1.26 V, at most 2 ms | 1.1997 to 1.2203 V, 0.985 ms | every corner | `powerup` |
+| Vref at 1.4 V with the code from a 1.8 V calibration held, against 1.8 V | at most 3 mV | 24.1 mV, missed (11.1 typical, 5.6 slow_cold) | fast_hot | `floor` |
+| Vref through a sag from 1.8 V to 1.4 V and back, code held, reset released | at most 3 mV | 20.5 mV, missed (6.7 mV at best) | fast_hot | `sag` |
+| Ready and the code through the sag | ready high, code unchanged | ready high, code unchanged | every corner | `sag` |
+| Bias leg current over the core current at 1.8 and 1.4 V | 0.364 to 0.728 | 0.510 to 0.532 | every corner | `floor` |
+
+The amplifier now holds its offset from 1.8 V to 1.4 V within 0.03 mV. The loss that is left at 1.4 V is the output leg P3, which has only 0.18 V across it. The low-voltage cascode mirror that would make the three legs match was built but is not landed (`doc/notes/core_cascode.md`), so the two held-code rows stay on the pending list with these figures. The chip's power-on reset must release below the lowest supply at which you use the reference and assert above the supply at which the core stops, or a sag resets the code and the part calibrates again.
+
+The residual after calibration is within one step over mismatch (at most 0.199 mV over the CI samples at slow_cold and fast_hot) but not yet within half a step plus noise over more samples (`residual_half_step` on the pending list). The supply current at fast_hot is above 400 nA (about 419 nA, and about 469 nA with the resistor TC restored in an earlier run, `doc/notes/resistor_tc.md`). The specification binds it at typical only. The supply rejection away from code 10000 is on the pending list (`psrr_codes`).
+
+Five planted faults run in every `signoff run`, each a patch in `tests/faults/` applied to a copy of the project:
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | `startup_feedback_on_vg` | the start-up feedback device's gate on `vg` instead of `nbias`, in schematic and layout | row `startup_guard_current` |
+| `discharge_gate_on_vdd` | the start-up discharge device's gate on `vdd` instead of `vss`, in schematic and layout, so it shunts the kick | row `startup_guard_current` |
 | `trim_msb_eight_units` | the trim DAC's top bit built with eight units instead of sixteen | row `model_trim_reach` (the model's reach falls to 2.83 to 2.89 mV) |
 | `lt_cal_cmp_polarity` | the calibration logic keeps the bit under test on the wrong sign of `cmp` | row `logic_bench` (78 failed checks) |
 | `lt_core_q1_unit_on_q8` | one Q1 unit of the drawn pnp array wired to Q8 | LVS of `signoff/lt_core.toml` |
@@ -74,7 +85,7 @@ Four planted faults run in every `signoff run`, each a patch in `tests/faults/` 
 | Block | Area | Layout | Checked by |
 |---|---|---|---|
 | `lt_core` | 162.6 × 111.9 um, 18,184 um² | `layout/lt_core.tcl`, picture `doc/lt_core.png` | `signoff/lt_core.toml`: DRC, LVS, settled Vref on the extraction, planted layout fault |
-| `lt_amp` | 105.0 × 192.3 um, 20,193 um² | `layout/lt_amp.tcl`, picture `doc/lt_amp.png` | `signoff/lt_amp.toml`: DRC, LVS, phase margin on the extraction |
+| `lt_amp` | 20,137 um² | `layout/lt_amp.tcl`, picture `doc/lt_amp.png` | `signoff/lt_amp.toml`: DRC, LVS, phase margin on the extraction |
 | `lt_start` | 25.9 × 38.0 um, 980 um² | `layout/lt_start.tcl`, picture `doc/lt_start.png` | `signoff/lt_start.toml`: DRC, LVS, core start-up on the extraction |
 
 Each script places the kit's generated devices in Magic and wires them. The pnp array of `lt_core` is common-centroid with Q1's two units at its centre and a ring of dummies, the mirror sits in its own n-well with its three legs interleaved and dummy rows at both ends, and R1 and R2 are interdigitated in one array of identical strips with a dummy at each end. Every `signoff run` rebuilds the layouts from the scripts and simulates their extraction. The pictures are made by `make pictures`.

@@ -26,18 +26,20 @@ Every parameter is `real`. The defaults are the fit at the typical corner (tt, 1
 | `T0` | 27.0 | C | reference temperature of the terms below | fixed |
 | `VDD0` | 1.8 | V | reference supply of the terms below | the corner's supply |
 | `VREF_BAL` | 1.22499 | V | `vref` at `T0` and `VDD0` with zero net input error | code 10000 at 0, 27 and 70 C, the error removed through `GAIN` |
-| `TC1` | 9.06e-6 | V/C | first-order temperature term | the same three runs, a parabola through them |
-| `TC2` | −7.69e-7 | V/C² | second-order temperature term | as `TC1` |
-| `LINE` | 3.68e-4 | V/V | supply slope | code 10000 at 1.62 and 1.98 V |
+| `TC1` | 9.21e-6 | V/C | first-order temperature term | the same three runs, a parabola through them |
+| `TC2` | −7.70e-7 | V/C² | second-order temperature term | as `TC1` |
+| `LINE` | 3.87e-4 | V/V | supply slope at `VDD0` | code 10000 at 1.62, 1.8 and 1.98 V, a parabola through them |
+| `LINE2` | −1.46e-3 | V/V² | supply curvature | as `LINE` |
 | `GAIN` | 10.56 | V/V | change of `vref` per volt of net input error, signed | least squares over the six held codes |
-| `WEIGHT0` to `WEIGHT3` | 0.3616, 0.7143, 1.4177, 2.8130 mV | V | input-referred error of each trim bit when set | codes 10001, 10010, 10100 and 11000 against 10000 |
-| `WEIGHT4` | 5.6379 mV | V | error of the top bit | the step from 01111 to 10000 plus the four lower weights |
-| `OFFSET` | −0.3516 mV | V | amplifier offset at code 10000 and `T0` | `vb` − `va` at code 10000 |
-| `OFFSET_TC` | −1.05e-6 | V/C | drift of the offset | as `OFFSET`, at 0, 27 and 70 C |
+| `WEIGHT0` to `WEIGHT3` | 0.3627, 0.7152, 1.4178, 2.8117 mV | V | input-referred error of each trim bit when set | codes 10001, 10010, 10100 and 11000 against 10000 |
+| `WEIGHT4` | 5.6342 mV | V | error of the top bit | the step from 01111 to 10000 plus the four lower weights |
+| `OFFSET` | 0.0080 mV | V | amplifier offset at code 10000, `T0` and `VDD0` | `vb` − `va` at code 10000 |
+| `OFFSET_TC` | 6.06e-7 | V/C | drift of the offset | as `OFFSET`, at 0, 27 and 70 C |
+| `OFFSET_LINE`, `OFFSET_LINE2` | 4.54e-5, −1.34e-5 | V/V, V/V² | supply slope and curvature of the offset | as `OFFSET`, at 1.62, 1.8 and 1.98 V |
 | `HALF_STEP` | 0.5 | LSB | half-step unit added while `cal` is high | the design's unit ratio, not fitted |
 | `CMP_DELAY` | 5.0e-6 | s | delay of `cmp` after its input changes | not fitted |
-| `VDD_ON` | 1.62 | V | supply at which the core start is armed | fixed, the reference of the start-up time |
-| `T_START` | 67.0e-6 | s | core start after `vdd` rises through `VDD_ON` | the `startup` deck with a 20 µs ramp |
+| `VDD_ON` | 1.4 | V | supply at which the core start is armed | the floor of the extended range, fixed |
+| `T_START` | 58.3e-6 | s | core start after `vdd` rises through `VDD_ON` | the `startup` deck with a 20 µs ramp, counted from the ramp's pass through 1.4 V |
 | `VDD_OFF` | 1.2 | V | supply below which the core stops | not fitted |
 | `TAU` | 20.0e-6 | s | time constant of `vref` settling | not fitted |
 | `TIME_STEP` | 1.0e-6 | s | update step of the core and of `vref` | not fitted |
@@ -46,12 +48,12 @@ Two variables start from parameters and can be written by a testbench through th
 
 ## Equations
 
-With ΔT = `temperature` − `T0` and c the trim code:
+With ΔT = `temperature` − `T0`, s = `vdd` − `VDD0` and c the trim code:
 
 ```
 dac(c)  = c[0]·WEIGHT0 + c[1]·WEIGHT1 + c[2]·WEIGHT2 + c[3]·WEIGHT3 + c[4]·WEIGHT4 − WEIGHT4
-e       = offset + OFFSET_TC·ΔT + dac(c)
-target  = VREF_BAL + TC1·ΔT + TC2·ΔT² + LINE·(vdd − VDD0) + GAIN·e
+e       = offset + OFFSET_TC·ΔT + OFFSET_LINE·s + OFFSET_LINE2·s² + dac(c)
+target  = VREF_BAL + TC1·ΔT + TC2·ΔT² + LINE·s + LINE2·s² + GAIN·e
 cmp     = cal and (e − HALF_STEP·WEIGHT0 < 0), delayed by cmp_delay
 ```
 
@@ -186,3 +188,7 @@ The nine samples one step off the best code have offsets near the step from 0111
 - Disturbance of the held `vg` at the reclose, and any comparator offset apart from the amplifier's own.
 - Supply current, the output's source resistance and its load.
 - The flop setup time of `lt_cal`. In the model a `cmp` change just before the sampling edge still counts.
+
+## Agreement off the fit
+
+The `model` row compares the model with the transistors at two points that the fit does not use, at every corner: a calibration at 35 C and 1.7 V and one at 50 C and 1.5 V, each run on both sides. The second lies in the extended range below 1.62 V. The agreement at the corner's own point, which is a fitted point, is printed apart as `fit_vref_error_mv`. The supply terms are fitted over 1.62 to 1.98 V only, because the output leg's loss below about 1.45 V is a knee that a parabola through 1.4 V misplaced by up to 9.6 mV at 1.5 V (CI run of commit `bf960ed`). After the fit moved to 1.62, 1.8 and 1.98 V, `signoff sim signoff/lowtide.toml model` gave 0.892, 0.785 and 0.896 mV at typical, slow_cold and fast_hot, and 0.0003 to 0.028 mV at the fitted points. The model does not show the loss at 1.4 V that the `floor` rows show.
