@@ -36,7 +36,7 @@ The IP is two parts that you place side by side. The analog macro `lowtide` hold
 
 | Condition | Range |
 |---|---|
-| Supply `vdd` | 1.62 to 1.98 V |
+| Supply `vdd` | 1.62 to 1.98 V, and down to 1.4 V in the extended range below |
 | Temperature | 0 to 70 C |
 | Supply ramp | 20 us to 1 ms tested |
 | Clock | 100 kHz |
@@ -86,6 +86,23 @@ The supply rejection at 1 kHz is held at code 10000 in CI, where the two sides o
 The resistor temperature coefficient is restored only in the rows marked so. The other rows at 0 C and 70 C are computed with the resistors at their 25 C value, and the next section gives their error.
 
 Over fixed-seed mismatch samples at slow_cold and fast_hot (five power-ups and ten start-ups a corner, 20 us ramp, C1 at half supply), `vref` settled at 1.2133 to 1.2378 V, `ready` came 0.985 to 0.989 ms after the crossing, the residual stayed at or below 0.214 mV and the core started within 86.7 us. The 20 calibrated codes at typical span 9 to 22.
+
+## Extended supply range
+
+In a power-sequencing domain the supply can sag below 1.62 V while a brown-out detector compares it against `vref`. The project holds its own rows down to 1.4 V. These figures come from the CI run of commit `bf960ed` (`powerup`, `floor` and `sag` in `signoff/lowtide.toml`), on the extracted `lt_core`, `lt_amp` and `lt_start`.
+
+| Figure | Limit (own) | Worst case | Corner | Run |
+|---|---|---|---|---|
+| Residual after a power-up to 1.4 V and a calibration there | at most 0.35 mV | 0.045 mV, code 10000 | slow_cold | `powerup` |
+| Settled `vref` after that power-up | 1.14 to 1.26 V | 1.1997 V | fast_hot | `powerup` |
+| `ready` after the 20 us ramp to 1.4 V ends | at most 2 ms | 0.985 ms | every corner | `powerup` |
+| `vref` at 1.4 V against 1.8 V, code from a 1.8 V calibration held, resistor TC restored | at most 3 mV | 24.1 mV, missed (11.1 typical, 5.6 slow_cold) | fast_hot | `floor` |
+| Largest move of `vref` through a sag from 1.8 V to 1.4 V and back, 1 ms each way and 1 ms at 1.4 V | at most 3 mV | 20.5 mV, missed (6.7 at slow_cold) | fast_hot | `sag` |
+| `ready` and the code through that sag | stay | stay | every corner | `sag` |
+
+A part therefore calibrates and works at 1.4 V, but a part calibrated at 1.8 V reads low at 1.4 V, by up to 24 mV at fast_hot, because the output leg P3 has only 0.18 V across it there. The amplifier holds its offset within 0.03 mV from 1.8 to 1.4 V. Until the output leg is mended (`doc/notes/core_cascode.md`), budget that error in a detector that uses `vref` below 1.62 V.
+
+The chip's power-on reset must release below the lowest supply at which you use the reference, and assert above the supply at which the core stops (about 1.2 V). If it asserts during a sag, `lt_cal` resets the code to 10000 and calibrates again when the reset is released. The power-up benches release reset 50 us after the ramp passes the threshold `vpor` (1.55 V in the specified range, 1.35 V for the power-ups to 1.4 V), and the sag bench holds it released.
 
 ## Power-up and calibration
 
@@ -143,7 +160,7 @@ No verdict changes. At typical every figure moves by under 0.5 %. `doc/notes/res
 | Block | Area | Source |
 |---|---|---|
 | `lt_core` | 18,184 um² (162.6 × 111.9 um) | drawn |
-| `lt_amp` | 20,193 um² (105.0 × 192.3 um) | drawn |
+| `lt_amp` | 20,137 um² | drawn |
 | `lt_start` | 980 um² (25.9 × 38.0 um) | drawn |
 | `lt_cal` | 3,600 um² (60 × 60 um die, 1,189 um² of cells) | the OpenROAD flow |
 | `lt_trim` | about 40,000 um² | estimate, not drawn |
