@@ -44,48 +44,48 @@ The IP is two parts that you place side by side. The analog macro `lowtide` hold
 
 ## Characteristics
 
-The corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 70 C, resistors and capacitors low). Every limit is the specification's, and rows marked "own" are the project's. In the Source column, "extraction" means that `lt_core`, `lt_amp` and `lt_start` are simulated from their extracted layouts (Magic, capacitance only) while `lt_vout`, `lt_trim` and `lt_ctrl` stay schematics with estimated wire loads and junction areas. The run is the bench of `signoff run signoff/lowtide.toml` named in the last column, from the CI run in a clean clone of commit `fa29562` (`.ci/run`, which ended with `SIGNOFF PASS lowtide`). `tc_effect` is a command of `bench/records.toml`, run outside CI at each corner.
+The corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 70 C, resistors and capacitors low). Every limit is the specification's, and rows marked "own" are the project's. In the Source column, "extraction" means that `lt_core`, `lt_amp` and `lt_start` are simulated from their extracted layouts (Magic, capacitance only) while `lt_vout`, `lt_trim` and `lt_ctrl` stay schematics with estimated wire loads and junction areas. The run is the bench of `signoff run signoff/lowtide.toml` named in the last column, from the CI run in a clean clone of commit `bf960ed` (`.ci/run`), except the model's agreement, which comes from `signoff sim signoff/lowtide.toml model` at the three corners after its supply fit was mended (`doc/notes/model.md`), and the rows marked `tc_effect`, which come from an earlier circuit. `tc_effect` is a command of `bench/records.toml`, run outside CI at each corner.
 
 | Figure | Limit | Worst case | Corner | Source | Run |
 |---|---|---|---|---|---|
-| Settled `vref` after power-up and calibration | 1.14 to 1.26 V | 1.2197 to 1.2265 V | every corner, both ramps, C1 empty or at half supply | extraction | `powerup` |
-| Supply current after `ready` | at most 400 nA at typical | 311.1 nA | typical | extraction | `powerup` |
-| Supply current after `ready`, other corners | printed only | 418.8 nA at fast_hot, 244.3 nA at slow_cold | fast_hot | extraction | `powerup` |
+| Settled `vref` after power-up and calibration | 1.14 to 1.26 V | 1.2203 to 1.2265 V | every corner, both ramps, C1 empty or at half supply | extraction | `powerup` |
+| Supply current after `ready` | at most 400 nA at typical | 311.2 nA | typical | extraction | `powerup` |
+| Supply current after `ready`, other corners | printed only | 419.2 nA at fast_hot, 244.4 nA at slow_cold | fast_hot | extraction | `powerup` |
 | The same with the resistor TC restored | printed only | 468.8 nA at fast_hot, 228.1 nA at slow_cold | fast_hot | extraction, resistor TC restored | `tc_effect` |
 | `ready` after the supply crosses 1.62 V | at most 2 ms | 0.989 ms | fast_hot, 20 us ramp | extraction | `powerup` |
-| `vref` at `ready` against its settled value | at most 0.5 % | 9.6e-7 % | slow_cold | extraction | `powerup` |
+| `vref` at `ready` against its settled value | at most 0.5 % | 1.9e-6 % | slow_cold | extraction | `powerup` |
 | Start-up circuit current after `ready` | at most 2 nA | 0.0125 nA | fast_hot | extraction | `powerup` |
-| Residual input offset after calibration (own) | at most 0.35 mV | 0.019 mV, code 17 at every corner | slow_cold | extraction | `powerup` |
-| Core start-up after the supply crosses 1.62 V | at most 500 us | 81.5 us | slow_cold, 20 us ramp, C1 at half supply | extraction | `startup` |
-| Loop phase margin | at least 50 deg | 72.2 deg | fast_hot | extraction | `loop` |
-| `vref` spread after calibration, sigma over mean, 20 samples | at most 0.667 % | 0.354 % | typical, mismatch | extraction | `trim` |
-| `vref` spread before calibration | printed only | 1.088 % | typical, mismatch | extraction | `trim` |
-| Temperature coefficient after calibration, 0 to 70 C | at most 60 ppm/C | 18.3 ppm/C | fast_hot | extraction, resistor TC restored | `tempco` |
-| Temperature coefficient at typical (stretch) | at most 30 ppm/C | 17.9 ppm/C | typical | extraction, resistor TC restored | `tempco` |
-| Temperature coefficient over 10 calibrated mismatch samples (own) | at most 60 ppm/C | 27.7 ppm/C | typical, mismatch | extraction, resistor TC restored | `tempco` |
-| Trim step drift over 0 to 70 C (own) | at most 2 % | 1.09 % | fast_hot | extraction, resistor TC restored | `trimstep` |
-| `vref` change over 1.62 to 1.98 V | at most 3 mV | 1.20 mV | slow_cold | extraction | `line` |
-| Supply rejection at 1 kHz (stretch), code 10000 | at least 40 dB | 40.5 dB | slow_cold | extraction | `psrr` |
-| The same at the calibrated codes 01001 and 10110 (stretch) | at least 40 dB | 36.6 dB, missed | slow_cold, code 10110 | extraction | `psrr` in `bench/records.toml` |
+| Residual input offset after calibration (own) | at most 0.35 mV | 0.048 mV, code 16 at every corner | fast_hot | extraction | `powerup` |
+| Core start-up after the supply crosses 1.62 V | at most 500 us | 72.0 us | slow_cold, 20 us ramp, C1 at half supply | extraction | `startup` |
+| Loop phase margin | at least 50 deg | 74.1 deg | fast_hot | extraction | `loop` |
+| `vref` spread after calibration, sigma over mean, 20 samples | at most 0.667 % | 0.350 % | typical, mismatch | extraction | `trim` |
+| `vref` spread before calibration | printed only | 1.034 % | typical, mismatch | extraction | `trim` |
+| Temperature coefficient after calibration, 0 to 70 C | at most 60 ppm/C | 13.8 ppm/C | fast_hot | extraction, resistor TC restored | `tempco` |
+| Temperature coefficient at typical (stretch) | at most 30 ppm/C | 12.3 ppm/C | typical | extraction, resistor TC restored | `tempco` |
+| Temperature coefficient over 10 calibrated mismatch samples (own) | at most 60 ppm/C | 51.2 ppm/C | typical, mismatch | extraction, resistor TC restored | `tempco` |
+| Trim step drift over 0 to 70 C (own) | at most 2 % | 1.31 % | fast_hot | extraction, resistor TC restored | `trimstep` |
+| `vref` change over 1.62 to 1.98 V | at most 3 mV | 0.57 mV | slow_cold | extraction | `line` |
+| Supply rejection at 1 kHz (stretch), code 10000 | at least 40 dB | 45.9 dB | slow_cold | extraction | `psrr` |
+| The same at the calibrated codes 01001 and 10110 (stretch) | at least 40 dB | 38.6 dB, missed (33.1 dB at code 11111) | slow_cold, code 10110 | extraction | `psrr` in `bench/records.toml` |
 | `vref` change over 1.62 to 1.98 V at codes 00000 and 11111 (own) | at most 3 mV | 2.03 mV | slow_cold, code 11111 | extraction | `line` in `bench/records.toml` |
-| `vref` after a dip to 0.6 V for 50 us (own) | 1.14 to 1.26 V | 1.2197 to 1.2265 V | every corner | extraction | `repower` |
-| Core start-up after a 1 ms fall to 0 V (own) | at most 500 us | 73.6 us | slow_cold | extraction | `discharge` |
-| Largest node excursion beyond the rails (own) | at most 0.3 V | 0.089 V | fast_hot | extraction | `powerup`, `startup` |
-| Model against transistors, settled `vref` | at most 3 mV | 0.028 mV | fast_hot | model and extraction, resistor TC restored | `model` |
-| Model trim reach below and above code 10000 (own) | at least 5 mV | 5.24 mV | slow_cold | model | `model` |
+| `vref` after a dip to 0.6 V for 50 us (own) | 1.14 to 1.26 V | 1.2203 to 1.2265 V | every corner | extraction | `repower` |
+| Core start-up after a 1 ms fall to 0 V (own) | at most 500 us | 71.4 us | slow_cold | extraction | `discharge` |
+| Largest node excursion beyond the rails (own) | at most 0.3 V | 0.088 V | fast_hot | extraction | `powerup`, `startup` |
+| Model against transistors, settled `vref` | at most 3 mV | 0.896 mV at 35 C and 1.7 V or 50 C and 1.5 V (0.028 mV at the fitted point) | fast_hot | model and extraction, resistor TC restored | `model` |
+| Model trim reach below and above code 10000 (own) | at least 5 mV | 5.26 mV | slow_cold | model | `model` |
 | Failed checks of the logic testbench | 0 | 0 | | RTL and model | `logic` |
 | Unknown outputs of the logic after reset | 0 | 0 | | RTL | `logic` |
 | Routing, DRC and antenna violations of `lt_cal` | 0 | 0 | | layout of `lt_cal` | `flow` |
 | Setup slack, 5 % derate | at least 0 ns | 4997.7 ns | slow Liberty | layout of `lt_cal` | `flow` |
 | Hold slack, 5 % derate | at least 0 ns | 0.194 ns | fast Liberty | layout of `lt_cal` | `flow` |
 
-The supply current at fast_hot is above 400 nA: 418.8 nA in CI, and 468.8 nA with the resistor temperature coefficient restored, which is the better estimate of silicon. The specification binds the supply current at typical only, where it is 311.1 nA. The currents scale with temperature over R, so budget 470 nA for a hot, fast part.
+The supply current at fast_hot is above 400 nA: 419.2 nA in CI (418.8 nA in the earlier circuit that `tc_effect` ran on), and 468.8 nA with the resistor temperature coefficient restored, which is the better estimate of silicon. The specification binds the supply current at typical only, where it is 311.1 nA. The currents scale with temperature over R, so budget 470 nA for a hot, fast part.
 
-The supply rejection at 1 kHz is held at code 10000 in CI, where the two sides of the trim DAC carry equal currents and a supply dependence of its reference current cancels. Away from mid-scale it does not. At slow_cold a part that calibrates to code 10110, the top of the spread seen over mismatch, rejects 36.6 dB at 1 kHz, and 40.8 dB at code 01001. The line regulation stays within 2.03 mV at either end of the trim range.
+The supply rejection at 1 kHz is held at code 10000 in CI, where the two sides of the trim DAC carry equal currents and a supply dependence of its reference current cancels. Away from mid-scale it does not. At slow_cold a part that calibrates to code 10110, the top of the spread seen over mismatch, rejects 38.6 dB at 1 kHz, and 45.5 dB at code 01001, and at code 11111 33.1 dB (`signoff sim bench/records.toml psrr` after the amplifier's new load). The line regulation at the ends of the trim range was 2.03 mV at most on the earlier amplifier and was not run again.
 
 The resistor temperature coefficient is restored only in the rows marked so. The other rows at 0 C and 70 C are computed with the resistors at their 25 C value, and the next section gives their error.
 
-Over fixed-seed mismatch samples at slow_cold and fast_hot (five power-ups and ten start-ups a corner, 20 us ramp, C1 at half supply), `vref` settled at 1.2133 to 1.2378 V, `ready` came 0.985 to 0.989 ms after the crossing, the residual stayed at or below 0.214 mV and the core started within 86.7 us. The 20 calibrated codes at typical span 9 to 22.
+Over fixed-seed mismatch samples at slow_cold and fast_hot (five power-ups and ten start-ups a corner, 20 us ramp, C1 at half supply), `vref` settled at 1.2151 to 1.2336 V, `ready` came 0.985 to 0.989 ms after the crossing, the residual stayed at or below 0.199 mV and the core started within 78.4 us.
 
 ## Extended supply range
 
@@ -116,7 +116,7 @@ The clock must run from power-up, and `rst_n` is released by the chip's power-on
 | Reclose | 32 | `cal` low, loop closed on the final code |
 | Ready | held | `ready` high, code held, clock gated |
 
-`ready` rises on the 94th clock edge after the later of the `core_ok` rise and the `rst_n` release. The core starts within 81.5 us after the supply crosses 1.62 V, and `ready` follows about 0.99 ms after the crossing. While `cal` is high, the trim DAC adds half a step to the comparison, so the code found is the one nearest to the null and the residual is about half a step (0.18 mV at the input, 1.9 mV at `vref`) at most. Any release of `rst_n` calibrates again.
+`ready` rises on the 94th clock edge after the later of the `core_ok` rise and the `rst_n` release. The core starts within 72.0 us after the supply crosses 1.62 V, and `ready` follows about 0.99 ms after the crossing. While `cal` is high, the trim DAC adds half a step to the comparison, so the code found is the one nearest to the null and the residual is about half a step (0.18 mV at the input, 1.9 mV at `vref`) at most. Any release of `rst_n` calibrates again.
 
 The comparator must settle within four periods (40 us) after `cal` rises. The logic testbench shows the right code with a comparator delay of 39 us, and code 00000 with 41 us.
 
