@@ -62,7 +62,7 @@ The specification's supply range is 1.62 to 1.98 V. The project's own rows hold 
 | Power-up to 1.4 V with reset released at 1.35 V: residual after calibration | at most 0.35 mV | 0.045 mV, code 16 | slow_cold | `powerup` |
 | The same: settled Vref, ready | 1.14 to 1.26 V, at most 2 ms | 1.1997 to 1.2203 V, 0.985 ms | every corner | `powerup` |
 | Vref at 1.4 V with the code from a 1.8 V calibration held, against 1.8 V | at most 3 mV | 24.1 mV, missed (11.1 typical, 5.6 slow_cold) | fast_hot | `floor` |
-| Vref through a sag from 1.8 V to 1.4 V and back, code held, reset released | at most 3 mV | 20.5 mV, missed (6.7 mV at best) | fast_hot | `sag` |
+| Vref through a sag from 1.8 V to 1.4 V and back, code held, reset released | at most 3 mV | 20.5 mV, missed (11.1 typical, 6.7 slow_cold) | fast_hot | `sag` |
 | Ready and the code through the sag | ready high, code unchanged | ready high, code unchanged | every corner | `sag` |
 | Bias leg current over the core current at 1.8 and 1.4 V | 0.364 to 0.728 | 0.510 to 0.532 | every corner | `floor` |
 

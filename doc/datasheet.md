@@ -97,7 +97,7 @@ In a power-sequencing domain the supply can sag below 1.62 V while a brown-out d
 | Settled `vref` after that power-up | 1.14 to 1.26 V | 1.1997 V | fast_hot | `powerup` |
 | `ready` after the 20 us ramp to 1.4 V ends | at most 2 ms | 0.985 ms | every corner | `powerup` |
 | `vref` at 1.4 V against 1.8 V, code from a 1.8 V calibration held, resistor TC restored | at most 3 mV | 24.1 mV, missed (11.1 typical, 5.6 slow_cold) | fast_hot | `floor` |
-| Largest move of `vref` through a sag from 1.8 V to 1.4 V and back, 1 ms each way and 1 ms at 1.4 V | at most 3 mV | 20.5 mV, missed (6.7 at slow_cold) | fast_hot | `sag` |
+| Largest move of `vref` through a sag from 1.8 V to 1.4 V and back, 1 ms each way and 1 ms at 1.4 V | at most 3 mV | 20.5 mV, missed (11.1 typical, 6.7 slow_cold) | fast_hot | `sag` |
 | `ready` and the code through that sag | stay | stay | every corner | `sag` |
 
 A part therefore calibrates and works at 1.4 V, but a part calibrated at 1.8 V reads low at 1.4 V, by up to 24 mV at fast_hot, because the output leg P3 has only 0.18 V across it there. The amplifier holds its offset within 0.03 mV from 1.8 to 1.4 V. Until the output leg is mended (`doc/notes/core_cascode.md`), budget that error in a detector that uses `vref` below 1.62 V.

@@ -22,3 +22,15 @@ Two stages lose their headroom, and which one dominates depends on the corner:
 The bias leg that makes `nbias` stays put. Its current over the core current (`bias_ratio`) was 0.52 at 1.8 V and 0.52 to 0.53 at 1.4 V at every corner.
 
 The sag deck (`sag`) gave the same answer in a transient at typical: with `lt_cal` in co-simulation and the code held, `vref` fell by 16.6 mV at 1.4 V, `ready` stayed high and the code stayed at 10001. A power-up to 1.4 V with the power-on reset released at 1.35 V calibrated to code 10011 with a residual of 0.068 mV and settled at 1.2136 V.
+
+## After the change
+
+The amplifier's load now keeps the first stage saturated at 1.4 V (`amplifier_floor.md`), and the readout compares `aout` with `vg` (`readout.md`). In the CI run of commit `bf960ed` the power-ups to 1.4 V calibrated to code 10000 at every corner, with a residual of 0.045 mV at most, and `vin_shift_mv` in the `floor` bench was −0.023, −0.032 and −0.015 mV at typical, slow_cold and fast_hot. What is left at 1.4 V is the output leg:
+
+| Corner | `floor_shift_mv` | `output_ratio` 1.8 V → 1.4 V | `sag` `vref_shift_mv` |
+|---|---|---|---|
+| typical | 11.1 | 0.99917 → 0.98091 | 11.1 |
+| slow_cold | 5.6 | 0.99915 → 0.98937 | 6.7 |
+| fast_hot | 24.1 | 0.99917 → 0.96386 | 20.5 |
+
+The cascode mirror that removes this share is described, with its three attempts, in `core_cascode.md`. It is not landed, so the floor at which the held-code rows are met is above 1.4 V. No run was made at 1.5 V on the landed circuit after the change.
