@@ -19,3 +19,9 @@ The model, the logic testbench around it and the OpenROAD flow of `lt_cal` added
 After the trim DAC's cascodes moved to `vb`, a clean clone of commit `fa29562` took 18 min 5 s of wall time and 100 min 53 s of user CPU time (6053 s), with short `signoff sim` runs of the noise and resistor-coefficient records running beside it for part of the time.
 
 A clean clone of commit `a0dc05a`, whose line and supply-rejection decks take the held code as a parameter, took 17 min 1 s of wall time and 97 min 37 s of user CPU time (5857 s) on an otherwise idle machine, and gave the same figures to within 1e-9.
+
+## The floor work
+
+Every power-up now ends 300 us after `ready` instead of 2.3 ms after the supply crosses 1.62 V, while a run whose `ready` never rises still runs to the end and fails. At typical the four nominal power-ups and five mismatch samples of `signoff sim signoff/lowtide.toml powerup --corner typical` took 9 min 23 s of CPU instead of 17 min 40 s, with the same figures. The floor rows add `floor` (about 1.5 CPU-min a corner), `sag` (about 3.8 CPU-min a corner), three power-ups to 1.4 V, two more calibrated power-ups a corner in `model`, and one more planted fault.
+
+The whole `.ci/run` was run once in a clean clone of commit `bf960ed`, with an empty home folder, on the 8-core machine. `/usr/bin/time -v` gave 46 min 15 s of wall time and 216 min of user CPU time (12,982 s). The spec check of `signoff/lowtide.toml` took 2,051 s and its fault check 691 s. The machine was not quiet: a helper's own ngspice runs (one or two at a time) and short `signoff sim` runs of the lead shared the cores for the whole run, and the load average stayed near 10. That run failed its spec check on two rows that the next commit mended, so `make signoff` stopped before the three drawn blocks' configurations, which add about 2 minutes. The wall time is over the 30-minute aim. It was not measured again on a quiet machine, and the CI run that lands this work records its own time.
