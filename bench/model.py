@@ -278,8 +278,9 @@ def main():
     print(f"model: model settles at {model['vref_v']:.6f} V with code {model['code']:.0f}", flush=True)
 
     # Compare again where the fit took no point
-    # Each check calibrates at a temperature and supply between the fitted ones, so the model's
-    # terms in temperature and supply are judged by interpolation, not by their own points.
+    # Each check calibrates at a temperature and supply that the fit did not use, so the model's terms
+    # are judged away from their own points. The 1.5 V check lies below the fitted supplies, in the
+    # extended range, where the supply terms extrapolate.
     errors = []
     for temperature, vdd in CHECKS:
         checked = transistor_run(folder, settings, netlist, float(temperature), vdd)
