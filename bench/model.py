@@ -45,10 +45,8 @@ def quadratic(points, centre):
     return value, slope, curvature
 
 
-def fit(points, corner_temp, corner_vdd, t_start):
-    """Model parameters from held-code points keyed by (temperature, code, vdd)."""
-    held = {code: points[(corner_temp, code, corner_vdd)] for code in HELD_CODES}
-
+def bit_weights(held):
+    """Sign of the input error against vb - va, and the five bit weights, from the held codes' points."""
     # Orient the error so that it rises with the code
     # The loop cancels the net input error, so vb - va in a held run is that error with its sign turned.
     rise = held[LOW_BITS[-1]]["vin"] - held[MID_CODE]["vin"]
@@ -61,6 +59,13 @@ def fit(points, corner_temp, corner_vdd, t_start):
     # lower half takes the upper half's bit weights.
     weights = [sign * (held[code]["vin"] - held[MID_CODE]["vin"]) for code in LOW_BITS]
     weights.append(sign * (held[MID_CODE]["vin"] - held[15]["vin"]) + sum(weights))
+    return sign, weights
+
+
+def fit(points, corner_temp, corner_vdd, t_start):
+    """Model parameters from held-code points keyed by (temperature, code, vdd)."""
+    held = {code: points[(corner_temp, code, corner_vdd)] for code in HELD_CODES}
+    sign, weights = bit_weights(held)
 
     # Take the gain from vref against the error over the held codes
     errors = [sign * point["vin"] for point in held.values()]
@@ -298,7 +303,6 @@ def main():
                         "model_code": model["code"], "transistor_code": transistors["code"],
                         "model_t_ready_ms": model["t_ready_ms"], "transistor_t_ready_ms": transistors["t_ready_ms"],
                         "step_mv": parameters["WEIGHT0"] * 1e3,
-                        "trim_reach_mv": trim_reach(parameters) * 1e3,
                         "rail_excursion_v": worst}.items():
         if not math.isfinite(value):
             raise ModelError(f"{name} is {value}")

@@ -121,5 +121,30 @@ class Fit(unittest.TestCase):
         assert_refused_outside_signoff(self, "bench/model.py")
 
 
+class Reach(unittest.TestCase):
+    def test_weights_of_held_codes(self):
+        print("reach: the bit weights of the held codes alone, in both signs of vb - va")
+        for sign in (1.0, -1.0):
+            points = synthetic_points(27, 1.8)
+            held = {code: dict(points[(27, code, 1.8)], vin=sign * SIGN * points[(27, code, 1.8)]["vin"])
+                    for code in model.HELD_CODES}
+            found_sign, weights = model.bit_weights(held)
+            self.assertEqual(found_sign, sign)
+            for weight, expected in zip(weights, WEIGHTS):
+                self.assertAlmostEqual(weight, expected, places=12)
+
+    def test_dead_bit_fails(self):
+        print("reach: held points in which bit 3 moves nothing must fail")
+        points = synthetic_points(27, 1.8)
+        held = {code: points[(27, code, 1.8)] for code in model.HELD_CODES}
+        held[24] = dict(held[model.MID_CODE])
+        with self.assertRaises(model.ModelError):
+            model.bit_weights(held)
+
+    def test_outside_signoff_fails(self):
+        print("reach: the command must fail without the sign-off environment")
+        assert_refused_outside_signoff(self, "bench/reach.py")
+
+
 if __name__ == "__main__":
     unittest.main()
