@@ -83,7 +83,9 @@ def calibrate(folder, settings, netlist):
     if count == 0:
         raise RunError("the netlist holds no res_xhigh_po")
     (folder / "cells_cal.spice").write_text(scaled)
+    # Stop one clock period after ready, because the code is held from then on
     body = deck_body(ROOT / "bench/powerup.sp", [
+        ("let tend = time[last] + 160u", "let tend = time[last] + 10u"),
         ("wrdata powerup.txt v(vdd) v(vref) v(ready) i(vsup) i(vstartgnd) v(cal) v(xlt.vb)-v(xlt.va) "
          "v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)",
          "wrdata code.txt v(ready) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)")])

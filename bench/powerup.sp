@@ -19,11 +19,12 @@ vstartgnd vss_start 0 0
 * Clock and reset through a real source impedance
 * The clock runs from time zero, and reset is released 50 us after the ramp passes the power-on reset
 * threshold vpor. A supply that stays below vpor never releases it.
+* The clock node has no pin capacitor. On 10 kOhm a 5 fF pin is a 50 ps lag on a 20 ns edge, yet its
+* charge cut the time step inside every edge, which cost 13 of the 44 steps of each idle clock period.
 vclk clk_src 0 pulse(0 {vdd} 5u 20n 20n 4.98u 10u)
 rclk clk_src clk 10k
 vrst rst_src 0 pwl(0 0 {trelease} 0 {trelease + 20n} {vdd})
 rrst rst_src rst_n 10k
-cclk clk 0 5f
 crst rst_n 0 5f
 
 * Analog circuit
@@ -62,15 +63,16 @@ vreadyhalf readyhalf 0 {vdd/2}
 .control
 save vdd vref ready readyhalf cal vsup#branch vstartgnd#branch xlt.va xlt.vb trim4 trim3 trim2 trim1 trim0 xlt.vg xlt.itp xlt.aout xlt.nbias xlt.xamp.cs xlt.xcore.p1a1 xlt.xcore.p1a2 xlt.xcore.p1a3 xlt.xcore.p1a4 xlt.xcore.p1a5 xlt.xcore.p1a6 xlt.xcore.p1a7 xlt.xcore.p1a8 xlt.xcore.p1a9 xlt.xcore.p1b1 xlt.xcore.p1b2 xlt.xcore.p1b3 xlt.xcore.p1b4 xlt.xcore.p1b5 xlt.xcore.p1b6 xlt.xcore.p1b7 xlt.xcore.p1b8 xlt.xcore.p1b9 xlt.xcore.p2a1 xlt.xcore.p2a2 xlt.xcore.p2a3 xlt.xcore.p2a4 xlt.xcore.p2a5 xlt.xcore.p2a6 xlt.xcore.p2a7 xlt.xcore.p2a8 xlt.xcore.p2a9 xlt.xcore.p2b1 xlt.xcore.p2b2 xlt.xcore.p2b3 xlt.xcore.p2b4 xlt.xcore.p2b5 xlt.xcore.p2b6 xlt.xcore.p2b7 xlt.xcore.p2b8 xlt.xcore.p2b9 xlt.xcore.p3a1 xlt.xcore.p3a2 xlt.xcore.p3a3 xlt.xcore.p3a4 xlt.xcore.p3a5 xlt.xcore.p3a6 xlt.xcore.p3a7 xlt.xcore.p3a8 xlt.xcore.p3a9 xlt.xcore.p3b1 xlt.xcore.p3b2 xlt.xcore.p3b3 xlt.xcore.p3b4 xlt.xcore.p3b5 xlt.xcore.p3b6 xlt.xcore.p3b7 xlt.xcore.p3b8 xlt.xcore.p3b9
 
-* End the run 300 us after ready
+* End the run 160 us after ready
 * Vref and the supply current are settled well before ready, so the time after it only has to hold the
-* measurement windows. A run whose ready never rises goes on to tstop and fails its rows.
+* measurement windows, the longest of which is 100 us. A run whose ready never rises goes on to tstop
+* and fails its rows.
 stop when v(ready) > readyhalf
 run
 let last = length(time) - 1
 if v(ready)[last] > v(readyhalf)[last]
   delete all
-  let tend = time[last] + 300u
+  let tend = time[last] + 160u
   stop when time > $&tend
   resume
 end

@@ -24,11 +24,12 @@ vstartgnd vss_start 0 0
 
 * Clock and reset through a real source impedance
 * Reset follows the supply through 1.55 V and is released 50 us after each rise through it.
+* The clock node has no pin capacitor. On 10 kOhm a 5 fF pin is a 50 ps lag on a 20 ns edge, yet its
+* charge cut the time step inside every edge, which cost 13 of the 44 steps of each idle clock period.
 vclk clk_src 0 pulse(0 {vdd} 5u 20n 20n 4.98u 10u)
 rclk clk_src clk 10k
 vrst rst_src 0 pwl(0 0 {trelease} 0 {trelease + 20n} {vdd} {tassert} {vdd} {tassert + 20n} 0 {trerelease} 0 {trerelease + 20n} {vdd})
 rrst rst_src rst_n 10k
-cclk clk 0 5f
 crst rst_n 0 5f
 
 * Analog circuit
@@ -56,14 +57,45 @@ rtrim1 trim1_l trim1 5k
 rtrim0 trim0_l trim0 5k
 cready ready 0 5f
 
+* Ready's logic threshold, for the end of the run
+vreadyhalf readyhalf 0 {vdd/2}
+
 * Start-up capacitor at its initial charge
 .ic v(xlt.xstart.kick)={-cstart*vdd}
 
 .tran 0.2u {tstop} 0 2u
 
 .control
-save vdd vref ready cal vsup#branch vstartgnd#branch xlt.va xlt.vb trim4 trim3 trim2 trim1 trim0 xlt.vg xlt.itp xlt.aout xlt.nbias xlt.xamp.cs xlt.xcore.p1a1 xlt.xcore.p1a2 xlt.xcore.p1a3 xlt.xcore.p1a4 xlt.xcore.p1a5 xlt.xcore.p1a6 xlt.xcore.p1a7 xlt.xcore.p1a8 xlt.xcore.p1a9 xlt.xcore.p1b1 xlt.xcore.p1b2 xlt.xcore.p1b3 xlt.xcore.p1b4 xlt.xcore.p1b5 xlt.xcore.p1b6 xlt.xcore.p1b7 xlt.xcore.p1b8 xlt.xcore.p1b9 xlt.xcore.p2a1 xlt.xcore.p2a2 xlt.xcore.p2a3 xlt.xcore.p2a4 xlt.xcore.p2a5 xlt.xcore.p2a6 xlt.xcore.p2a7 xlt.xcore.p2a8 xlt.xcore.p2a9 xlt.xcore.p2b1 xlt.xcore.p2b2 xlt.xcore.p2b3 xlt.xcore.p2b4 xlt.xcore.p2b5 xlt.xcore.p2b6 xlt.xcore.p2b7 xlt.xcore.p2b8 xlt.xcore.p2b9 xlt.xcore.p3a1 xlt.xcore.p3a2 xlt.xcore.p3a3 xlt.xcore.p3a4 xlt.xcore.p3a5 xlt.xcore.p3a6 xlt.xcore.p3a7 xlt.xcore.p3a8 xlt.xcore.p3a9 xlt.xcore.p3b1 xlt.xcore.p3b2 xlt.xcore.p3b3 xlt.xcore.p3b4 xlt.xcore.p3b5 xlt.xcore.p3b6 xlt.xcore.p3b7 xlt.xcore.p3b8 xlt.xcore.p3b9
+save vdd vref ready readyhalf cal vsup#branch vstartgnd#branch xlt.va xlt.vb trim4 trim3 trim2 trim1 trim0 xlt.vg xlt.itp xlt.aout xlt.nbias xlt.xamp.cs xlt.xcore.p1a1 xlt.xcore.p1a2 xlt.xcore.p1a3 xlt.xcore.p1a4 xlt.xcore.p1a5 xlt.xcore.p1a6 xlt.xcore.p1a7 xlt.xcore.p1a8 xlt.xcore.p1a9 xlt.xcore.p1b1 xlt.xcore.p1b2 xlt.xcore.p1b3 xlt.xcore.p1b4 xlt.xcore.p1b5 xlt.xcore.p1b6 xlt.xcore.p1b7 xlt.xcore.p1b8 xlt.xcore.p1b9 xlt.xcore.p2a1 xlt.xcore.p2a2 xlt.xcore.p2a3 xlt.xcore.p2a4 xlt.xcore.p2a5 xlt.xcore.p2a6 xlt.xcore.p2a7 xlt.xcore.p2a8 xlt.xcore.p2a9 xlt.xcore.p2b1 xlt.xcore.p2b2 xlt.xcore.p2b3 xlt.xcore.p2b4 xlt.xcore.p2b5 xlt.xcore.p2b6 xlt.xcore.p2b7 xlt.xcore.p2b8 xlt.xcore.p2b9 xlt.xcore.p3a1 xlt.xcore.p3a2 xlt.xcore.p3a3 xlt.xcore.p3a4 xlt.xcore.p3a5 xlt.xcore.p3a6 xlt.xcore.p3a7 xlt.xcore.p3a8 xlt.xcore.p3a9 xlt.xcore.p3b1 xlt.xcore.p3b2 xlt.xcore.p3b3 xlt.xcore.p3b4 xlt.xcore.p3b5 xlt.xcore.p3b6 xlt.xcore.p3b7 xlt.xcore.p3b8 xlt.xcore.p3b9
+
+* End the run 160 us after the second ready
+* Each stop waits for the next edge of ready: its first rise, its fall when the dip asserts reset, and
+* its rise after the restart. A run in which one of them never comes goes on to tstop and fails its rows.
+stop when v(ready) > readyhalf
 run
+let last = length(time) - 1
+let going = v(ready)[last] > v(readyhalf)[last]
+if going
+  delete all
+  stop when v(ready) < readyhalf
+  resume
+  let last = length(time) - 1
+  let going = v(ready)[last] < v(readyhalf)[last]
+end
+if going
+  delete all
+  stop when v(ready) > readyhalf
+  resume
+  let last = length(time) - 1
+  let going = v(ready)[last] > v(readyhalf)[last]
+end
+if going
+  delete all
+  let tend = time[last] + 160u
+  stop when time > $&tend
+  resume
+end
+
 wrdata repower.txt v(vdd) v(vref) v(ready) i(vsup) i(vstartgnd) v(cal) v(xlt.vb)-v(xlt.va) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 
 * Write the watched nodes for the rail guard

@@ -7,12 +7,12 @@
 .param vfloor=1.4
 .param vpor=1.55
 .param tramp=20u
-.param tsag=1.4m
+.param tsag=1.15m
 .param tfall=1m
 .param tdwell=1m
 .param trise=1m
 .param tback={tsag + tfall + tdwell + trise}
-.param tstop={tback + 300u}
+.param tstop={tback + 100u}
 
 * Supply through its source resistance
 * After calibration at vtop the supply falls to the floor, stays there and returns, each in 1 ms.
@@ -24,11 +24,12 @@ vstartgnd vss_start 0 0
 * Clock and reset through a real source impedance
 * Reset is released 50 us after the ramp passes vpor and stays released, because the chip's power-on
 * reset must not assert above the floor.
+* The clock node has no pin capacitor. On 10 kOhm a 5 fF pin is a 50 ps lag on a 20 ns edge, yet its
+* charge cut the time step inside every edge, which cost 13 of the 44 steps of each idle clock period.
 vclk clk_src 0 pulse(0 {vtop} 5u 20n 20n 4.98u 10u)
 rclk clk_src clk 10k
 vrst rst_src 0 pwl(0 0 {tramp*vpor/vtop + 50u} 0 {tramp*vpor/vtop + 50u + 20n} {vtop})
 rrst rst_src rst_n 10k
-cclk clk 0 5f
 crst rst_n 0 5f
 
 * Analog circuit
