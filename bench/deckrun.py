@@ -14,6 +14,8 @@ import restore_tc  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 GUARD_RATIO = (0.7, 1.4)
 GUARD_VREF = (1.1, 1.35)
+SEEDS = {"vg": "xlt.vg", "va": "xlt.va", "vb": "xlt.vb", "vref": "vref", "nbias": "xlt.nbias", "itn": "xlt.itn",
+         "itp": "xlt.itp", "aout": "xlt.aout", "cs": "xlt.xamp.cs"}
 PROBLEM = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|Timestep too small|no such vector|"
                      r"Unable to open|Undefined parameter", re.IGNORECASE | re.MULTILINE)
 
@@ -98,22 +100,38 @@ def calibrate(folder, settings, netlist):
     return measure.code_from_levels({name: values[-1] for name, values in data.items()}, vdd), excursion(folder)
 
 
-def hold(folder, settings, netlist, temperature, code, vdd=None):
-    """Power up with the code held and the resistor TC restored, and return the settled point."""
+def seeded_start(seeds):
+    """Deck changes that start a held point from an operating point seeded with a settled point's nodes."""
+    nodeset = " ".join(f"v({node})={seeds[name]:.6g}" for name, node in SEEDS.items())
+    return [(".tran 0.2u 500u 0 1u", f".nodeset {nodeset}\n.tran 0.2u 150u 0 1u"),
+            ("from=450u to=500u", "from=100u to=150u")]
+
+
+def hold(folder, settings, netlist, temperature, code, vdd=None, seeds=None):
+    """Power up with the code held and the resistor TC restored, and return the settled point.
+
+    With seeds, the nodes of a settled point nearby, the run starts from an operating point instead.
+    A seeded run that lands outside the working point is run again from a cold start.
+    """
     scaled, _ = restore_tc.restore(netlist, temperature, settings["sheet"])
-    name = f"point_{temperature}_{code}"
-    if vdd is None:
-        vdd = settings["vdd"]
-    else:
-        name += f"_{vdd:g}v"
+    name = f"point_{temperature}_{code}" + ("" if vdd is None else f"_{vdd:g}v")
     (folder / f"cells_{name}.spice").write_text(scaled)
-    log = simulate(folder, name, [f'.include "{settings["header"]}"', f".temp {temperature}",
-                                  f'.include "cells_{name}.spice"', top_level(),
-                                  deck_body(ROOT / "bench/tempco_point.sp", []),
-                                  f".param vdd={vdd} code={code}"])
-    ratio, vref = printed(log, "icore_ratio"), printed(log, "vref_op_v")
-    if not GUARD_RATIO[0] <= ratio <= GUARD_RATIO[1] or not GUARD_VREF[0] <= vref <= GUARD_VREF[1]:
-        raise RunError(f"at {temperature} C and code {code} the core is not at its working point "
-                          f"(drop ratio {ratio:.3g}, vref {vref:.4g} V)")
+    parts = [f'.include "{settings["header"]}"', f".temp {temperature}", f'.include "cells_{name}.spice"', top_level(),
+             deck_body(ROOT / "bench/tempco_point.sp", [] if seeds is None else seeded_start(seeds)),
+             f".param vdd={settings['vdd'] if vdd is None else vdd} code={code}"]
+    if seeds is not None:
+        parts.append(".param vstart={vdd}")
+    try:
+        log = simulate(folder, name, parts)
+        ratio, vref = printed(log, "icore_ratio"), printed(log, "vref_op_v")
+        if not GUARD_RATIO[0] <= ratio <= GUARD_RATIO[1] or not GUARD_VREF[0] <= vref <= GUARD_VREF[1]:
+            raise RunError(f"at {temperature} C and code {code} the core is not at its working point "
+                           f"(drop ratio {ratio:.3g}, vref {vref:.4g} V)")
+    except RunError as error:
+        if seeds is None:
+            raise
+        print(f"{Path(sys.argv[0]).stem}: the seeded start failed ({error}), so the point starts cold", flush=True)
+        return hold(folder, settings, netlist, temperature, code, vdd)
     return {"vref": vref, "vin": printed(log, "vin_op_v"), "bias": printed(log, "ibias_ratio"),
-            "output": printed(log, "output_ratio"), "excursion": excursion(folder)}
+            "output": printed(log, "output_ratio"), "excursion": excursion(folder),
+            "seeds": {name: printed(log, f"seed_{name}") for name in SEEDS}}

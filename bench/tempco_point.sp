@@ -2,22 +2,27 @@
 
 .param vdd=1.8
 .param code=16
+.param vstart=0
 
 * Supply ramped in 20 us through its source resistance
-* A short power-up replaces an operating point. At 0 C the DC solver fell into the latched
-* state from every seed that was tried, while the start-up circuit reaches the working point.
-vsup vsup_src 0 pwl(0 0 20u {vdd})
+* A cold start (vstart = 0) powers up from zero, because at 0 C the DC solver fell into the latched
+* state from the five-node seeds of the operating-point benches, while the start-up circuit reaches the
+* working point. A point next to one already settled starts at full supply (vstart = vdd) from an
+* operating point seeded with that point's nodes, and is settled after 100 us instead of 450 us.
+vsup vsup_src 0 pwl(0 {vstart} 20u {vdd})
 rsup vsup_src vdd 10
 vstart vdd vdd_start 0
 vstartgnd vss_start 0 0
 
 * Logic outputs holding the calibrated code
+.param bit4={floor(code/16)} bit3={floor(code/8)-2*floor(code/16)} bit2={floor(code/4)-2*floor(code/8)}
+.param bit1={floor(code/2)-2*floor(code/4)} bit0={code-2*floor(code/2)}
 vcal cal 0 0
-vtrim4 trim4 0 pwl(0 0 20u {vdd*(floor(code/16))})
-vtrim3 trim3 0 pwl(0 0 20u {vdd*(floor(code/8)-2*floor(code/16))})
-vtrim2 trim2 0 pwl(0 0 20u {vdd*(floor(code/4)-2*floor(code/8))})
-vtrim1 trim1 0 pwl(0 0 20u {vdd*(floor(code/2)-2*floor(code/4))})
-vtrim0 trim0 0 pwl(0 0 20u {vdd*(code-2*floor(code/2))})
+vtrim4 trim4 0 pwl(0 {vstart*bit4} 20u {vdd*bit4})
+vtrim3 trim3 0 pwl(0 {vstart*bit3} 20u {vdd*bit3})
+vtrim2 trim2 0 pwl(0 {vstart*bit2} 20u {vdd*bit2})
+vtrim1 trim1 0 pwl(0 {vstart*bit1} 20u {vdd*bit1})
+vtrim0 trim0 0 pwl(0 {vstart*bit0} 20u {vdd*bit0})
 
 * Analog circuit
 Xlt vdd 0 vdd_start vss_start vref cal trim0 trim1 trim2 trim3 trim4 cmp core_ok lowtide
@@ -37,7 +42,7 @@ bptat ptat 0 v=8.617333e-5*(temper+273.15)*ln(8)
 .tran 0.2u 500u 0 1u
 
 .control
-save vref ptat xlt.va xlt.vb xlt.xcore.qe vdd xlt.xamp.rd32 xlt.vbe xlt.vg xlt.itp xlt.aout xlt.nbias xlt.xamp.cs xlt.xcore.p1a1 xlt.xcore.p1a2 xlt.xcore.p1a3 xlt.xcore.p1a4 xlt.xcore.p1a5 xlt.xcore.p1a6 xlt.xcore.p1a7 xlt.xcore.p1a8 xlt.xcore.p1a9 xlt.xcore.p1b1 xlt.xcore.p1b2 xlt.xcore.p1b3 xlt.xcore.p1b4 xlt.xcore.p1b5 xlt.xcore.p1b6 xlt.xcore.p1b7 xlt.xcore.p1b8 xlt.xcore.p1b9 xlt.xcore.p2a1 xlt.xcore.p2a2 xlt.xcore.p2a3 xlt.xcore.p2a4 xlt.xcore.p2a5 xlt.xcore.p2a6 xlt.xcore.p2a7 xlt.xcore.p2a8 xlt.xcore.p2a9 xlt.xcore.p2b1 xlt.xcore.p2b2 xlt.xcore.p2b3 xlt.xcore.p2b4 xlt.xcore.p2b5 xlt.xcore.p2b6 xlt.xcore.p2b7 xlt.xcore.p2b8 xlt.xcore.p2b9 xlt.xcore.p3a1 xlt.xcore.p3a2 xlt.xcore.p3a3 xlt.xcore.p3a4 xlt.xcore.p3a5 xlt.xcore.p3a6 xlt.xcore.p3a7 xlt.xcore.p3a8 xlt.xcore.p3a9 xlt.xcore.p3b1 xlt.xcore.p3b2 xlt.xcore.p3b3 xlt.xcore.p3b4 xlt.xcore.p3b5 xlt.xcore.p3b6 xlt.xcore.p3b7 xlt.xcore.p3b8 xlt.xcore.p3b9
+save vref ptat xlt.va xlt.vb xlt.itn xlt.xcore.qe vdd xlt.xamp.rd32 xlt.vbe xlt.vg xlt.itp xlt.aout xlt.nbias xlt.xamp.cs xlt.xcore.p1a1 xlt.xcore.p1a2 xlt.xcore.p1a3 xlt.xcore.p1a4 xlt.xcore.p1a5 xlt.xcore.p1a6 xlt.xcore.p1a7 xlt.xcore.p1a8 xlt.xcore.p1a9 xlt.xcore.p1b1 xlt.xcore.p1b2 xlt.xcore.p1b3 xlt.xcore.p1b4 xlt.xcore.p1b5 xlt.xcore.p1b6 xlt.xcore.p1b7 xlt.xcore.p1b8 xlt.xcore.p1b9 xlt.xcore.p2a1 xlt.xcore.p2a2 xlt.xcore.p2a3 xlt.xcore.p2a4 xlt.xcore.p2a5 xlt.xcore.p2a6 xlt.xcore.p2a7 xlt.xcore.p2a8 xlt.xcore.p2a9 xlt.xcore.p2b1 xlt.xcore.p2b2 xlt.xcore.p2b3 xlt.xcore.p2b4 xlt.xcore.p2b5 xlt.xcore.p2b6 xlt.xcore.p2b7 xlt.xcore.p2b8 xlt.xcore.p2b9 xlt.xcore.p3a1 xlt.xcore.p3a2 xlt.xcore.p3a3 xlt.xcore.p3a4 xlt.xcore.p3a5 xlt.xcore.p3a6 xlt.xcore.p3a7 xlt.xcore.p3a8 xlt.xcore.p3a9 xlt.xcore.p3b1 xlt.xcore.p3b2 xlt.xcore.p3b3 xlt.xcore.p3b4 xlt.xcore.p3b5 xlt.xcore.p3b6 xlt.xcore.p3b7 xlt.xcore.p3b8 xlt.xcore.p3b9
 run
 let ratio = (v(xlt.vb) - v(xlt.xcore.qe)) / v(ptat)
 meas tran vref_op_v avg v(vref) from=450u to=500u
@@ -54,6 +59,17 @@ meas tran ibias_ratio avg bias from=450u to=500u
 * R2 is 40.5 strips and R1 four, so the ratio of the currents is the ratio of the drops times 4 / 40.5.
 let output = (v(vref) - v(xlt.vbe)) / (v(xlt.vb) - v(xlt.xcore.qe)) * 4 / 40.5
 meas tran output_ratio avg output from=450u to=500u
+
+* Print the nodes that seed the next point
+meas tran seed_vg avg v(xlt.vg) from=450u to=500u
+meas tran seed_va avg v(xlt.va) from=450u to=500u
+meas tran seed_vb avg v(xlt.vb) from=450u to=500u
+meas tran seed_vref avg v(vref) from=450u to=500u
+meas tran seed_nbias avg v(xlt.nbias) from=450u to=500u
+meas tran seed_itn avg v(xlt.itn) from=450u to=500u
+meas tran seed_itp avg v(xlt.itp) from=450u to=500u
+meas tran seed_aout avg v(xlt.aout) from=450u to=500u
+meas tran seed_cs avg v(xlt.xamp.cs) from=450u to=500u
 
 * Write the watched nodes for the rail guard
 set wr_singlescale

@@ -30,10 +30,13 @@ def main():
 
     # Take the mid-scale step at each temperature
     # The loop forces vb - va to cancel the whole offset, so two codes apart it moves by two steps.
-    steps = {}
+    # Each point starts from the nodes of the one before it
+    steps, seeds = {}, None
     worst = 0.0
     for temperature in TEMPERATURES:
-        low, high = (deckrun.hold(folder, settings, netlist, temperature, code) for code in CODES)
+        low = deckrun.hold(folder, settings, netlist, temperature, CODES[0], seeds=seeds)
+        high = deckrun.hold(folder, settings, netlist, temperature, CODES[1], seeds=low["seeds"])
+        seeds = high["seeds"]
         steps[temperature] = (high["vin"] - low["vin"]) / (CODES[1] - CODES[0])
         worst = max(worst, low["excursion"], high["excursion"])
         print(f"trimstep: {temperature} C step {steps[temperature] * 1e3:.4f} mV", flush=True)

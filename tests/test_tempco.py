@@ -72,5 +72,34 @@ class StepDrift(unittest.TestCase):
         assert_refused_outside_signoff(self, "bench/trimstep.py")
 
 
+class HeldPoint(unittest.TestCase):
+    SEEDS = {"vg": 0.83, "va": 0.64, "vb": 0.6401, "vref": 1.22, "nbias": 0.5, "itn": 0.88, "itp": 0.87,
+             "aout": 0.83, "cs": 0.21}
+
+    def test_seeded_deck(self):
+        print("deckrun: a seeded point sets every seed node and measures 100 to 150 us")
+        body = deckrun.deck_body(ROOT / "bench/tempco_point.sp", deckrun.seeded_start(self.SEEDS))
+        nodeset = next(line for line in body.split("\n") if line.startswith(".nodeset"))
+        for name, node in deckrun.SEEDS.items():
+            self.assertIn(f"v({node})={self.SEEDS[name]:.6g}", nodeset)
+        self.assertIn("v(xlt.vb)=0.6401 ", nodeset)
+        self.assertIn(".tran 0.2u 150u 0 1u", body)
+        self.assertNotIn("500u", body)
+        self.assertEqual(body.count("from=100u to=150u"), body.count("meas tran"))
+
+    def test_cold_deck_unchanged(self):
+        print("deckrun: a cold point keeps its ramp and its window at 450 to 500 us")
+        body = deckrun.deck_body(ROOT / "bench/tempco_point.sp", [])
+        self.assertNotIn(".nodeset", body)
+        self.assertEqual(body.count("from=450u to=500u"), body.count("meas tran"))
+
+    def test_missing_seed_fails(self):
+        print("deckrun: seeds without vg must fail")
+        seeds = dict(self.SEEDS)
+        del seeds["vg"]
+        with self.assertRaises(KeyError):
+            deckrun.seeded_start(seeds)
+
+
 if __name__ == "__main__":
     unittest.main()
