@@ -3,7 +3,7 @@
 CONFIG := signoff/lowtide.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typical
-BENCHES := powerup startup repower discharge latch loop line psrr trim trimstep tempco logic model
+BENCHES := powerup startup repower discharge latch loop line psrr trim trimstep tempco floor sag reach logic model
 
 .PHONY: all build layout pictures test check signoff main sim $(BENCHES) clean
 

@@ -70,3 +70,8 @@ The project's own rows hold `vref` down to a 1.4 V supply (`supply_floor.md`). H
 The low-voltage cascode mirror for P1 and P2 was built and drawn but is not landed (`core_cascode.md`), so the output leg still limits the held-code rows at 1.4 V.
 
 Every power-up now ends 300 us after `ready`, the power-up deck releases reset from a named threshold `vpor`, and the benches `floor` and `sag` are new.
+
+## Shorter runs
+
+No circuit changed. Power-ups end 160 us after `ready`, the calibrations of `tempco` and `floor` 10 us after it, the re-power 160 us after its second `ready`, and the sag starts 160 us after `ready` and ends 100 us after the supply is back. The clock node has no pin capacitor. Held-code points after the first of a chain start from a seeded operating point, and the trim reach has its own bench, `reach`, so that the planted DAC fault no longer reruns the whole model bench (`cpu_time.md`).
+
