@@ -28,7 +28,7 @@ The part of a term that is not PTAT is its change from 0 to 70 C minus 0.233 tim
 
 ## Runs
 
-Every run is the `tempco` bench at typical and 1.8 V on the extracted `lt_core`, `lt_amp` and `lt_start` and the schematics of the other blocks. Each sample calibrates itself with the logic at 27 C and then holds its code at 0, 10, ... 70 C with the resistor temperature coefficient restored.
+Every run is the `tempco` bench at typical and 1.8 V on the extracted `lt_core`, `lt_amp` and `lt_start` and the schematics of the other blocks. Each sample calibrates itself with the logic at 27 C and then holds its code at 0, 10, ... 70 C with the resistor temperature coefficient restored. The runs used the benches of commit `28fc753`, in which every held point was a cold start. Held points seeded from their neighbours later moved the coefficient by about 0.01 ppm/C (`cpu_time.md`).
 
 | Run | Samples | Codes | Temperature coefficient |
 |---|---|---|---|
