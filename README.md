@@ -24,28 +24,28 @@ Lowtide is an always-on 1.2 V class bandgap reference for SKY130 that draws abou
 
 ## Results
 
-The figures below come from `signoff run signoff/lowtide.toml` in the CI run (`.ci/run`, empty home folder) of a clean clone of commit `bf960ed`. That run failed two things that the next commit mended: the model's agreement at its check point of 1.5 V, and the two bias-leg guards, whose rows lacked the floor parameter. Their figures come from `signoff sim signoff/lowtide.toml model` and `floor` at the three corners after the fix. In every bench `lt_core`, `lt_amp` and `lt_start` are their extracted layouts (Magic, capacitance only), and `lt_vout`, `lt_trim` and `lt_ctrl` are their schematics with estimated wire loads and junction areas. signoff prints such rows as "on the schematic" because not every block is drawn. Limits are the specification's, and the rows marked "own" are the project's. The datasheet, `doc/datasheet.md`, gives the same figures with their source.
+The figures below come from `signoff run signoff/lowtide.toml` in one CI run (`.ci/run`, empty home folder) of a clean clone of commit `105bcba`, which exited 0 with SIGNOFF OPEN on `lowtide` (only the two pending floor rows failed) and SIGNOFF PASS on `lt_core`, `lt_amp` and `lt_start`. In every bench `lt_core`, `lt_amp` and `lt_start` are their extracted layouts (Magic, capacitance only), and `lt_vout`, `lt_trim` and `lt_ctrl` are their schematics with estimated wire loads and junction areas. signoff prints such rows as "on the schematic" because not every block is drawn. Limits are the specification's, and the rows marked "own" are the project's. The datasheet, `doc/datasheet.md`, gives the same figures with their source.
 
 | Figure | Limit | Result, worst case | Where | Run |
 |---|---|---|---|---|
 | Settled Vref after power-up and calibration | 1.14 to 1.26 V | 1.2203 to 1.2265 V | every corner, both ramps, both start-up charges | `powerup` |
 | Supply current after ready | at most 400 nA | 311.2 nA | typical, 1.8 V, 27 C | `powerup` |
 | Ready after the supply crosses 1.62 V | at most 2 ms | 0.989 ms | fast_hot, 20 us ramp | `powerup` |
-| Vref at ready against its settled value | at most 0.5 % | 1.9e-6 % | slow_cold | `powerup` |
+| Vref at ready against its settled value | at most 0.5 % | 1.7e-6 % | slow_cold, 1 ms ramp | `powerup` |
 | Start-up circuit current after ready | at most 2 nA | 0.0125 nA | fast_hot | `powerup` |
 | Residual input offset after calibration (own) | at most 0.35 mV | 0.048 mV, code 16 at every corner | fast_hot | `powerup` |
 | Core start-up after the supply crosses 1.62 V, logic in reset | at most 500 us | 72.0 us | slow_cold, 20 us ramp, C1 at half supply | `startup` |
 | Loop phase margin, Miller capacitor connected | at least 50 deg | 74.1 deg (79.2 at best) | fast_hot | `loop` |
 | Vref spread after calibration, sigma over mean of 20 seeds | at most 0.667 % | 0.350 % | typical, mismatch | `trim` |
 | Vref spread before calibration | printed only | 1.034 % | typical, mismatch | `trim` |
-| Temperature coefficient after calibration, 0 to 70 C, resistor TC restored | at most 60 ppm/C | 13.8 ppm/C | fast_hot | `tempco` |
+| Temperature coefficient after calibration, 0 to 70 C, resistor TC restored | at most 60 ppm/C | 13.9 ppm/C | fast_hot | `tempco` |
 | Temperature coefficient at typical (stretch) | at most 30 ppm/C | 12.3 ppm/C | typical | `tempco` |
 | Temperature coefficient over 10 mismatch samples, each calibrated (own) | at most 60 ppm/C | 51.2 ppm/C (11.4 at best) | typical, mismatch | `tempco` |
 | Trim step drift over 0 to 70 C (own) | at most 2 % | 1.31 % | fast_hot | `trimstep` |
 | Vref change over 1.62 to 1.98 V | at most 3 mV | 0.57 mV | slow_cold | `line` |
 | Supply rejection at 1 kHz (stretch), code 10000 | at least 40 dB | 45.9 dB (57.1 at best) | slow_cold | `psrr` |
 | Model against transistors, settled Vref, at 35 C and 1.7 V and at 50 C and 1.5 V | at most 3 mV | 0.896 mV (0.028 mV at the fitted point) | fast_hot | `model` |
-| Model's trim reach below and above code 10000 (own) | at least 5 mV | 5.26 mV | slow_cold | `model` |
+| Model's trim reach below and above code 10000 (own) | at least 5 mV | 5.26 mV | slow_cold | `reach` |
 | Unknown outputs of the logic after reset, failed checks of its testbench | 0 | 0 and 0 | Icarus | `logic` |
 | Routing, DRC and antenna violations of `lt_cal` | 0 | 0 | sky130_fd_sc_hd | `flow` |
 | Setup and hold slack of `lt_cal`, 5 % derate | at least 0 ns | 4997.7 and 0.194 ns | slow and fast Liberty | `flow` |
@@ -76,8 +76,8 @@ Five planted faults run in every `signoff run`, each a patch in `tests/faults/` 
 |---|---|---|
 | `startup_feedback_on_vg` | the start-up feedback device's gate on `vg` instead of `nbias`, in schematic and layout | row `startup_guard_current` |
 | `discharge_gate_on_vdd` | the start-up discharge device's gate on `vdd` instead of `vss`, in schematic and layout, so it shunts the kick | row `startup_guard_current` |
-| `trim_msb_eight_units` | the trim DAC's top bit built with eight units instead of sixteen | row `model_trim_reach` (the model's reach falls to 2.83 to 2.89 mV) |
-| `lt_cal_cmp_polarity` | the calibration logic keeps the bit under test on the wrong sign of `cmp` | row `logic_bench` (78 failed checks) |
+| `trim_msb_eight_units` | the trim DAC's top bit built with eight units instead of sixteen | row `model_trim_reach` of the `reach` bench (the reach falls to 2.84 to 2.87 mV) |
+| `lt_cal_cmp_polarity` | the calibration logic keeps the bit under test on the wrong sign of `cmp` | row `logic_bench` (77 failed checks) |
 | `lt_core_q1_unit_on_q8` | one Q1 unit of the drawn pnp array wired to Q8 | LVS of `signoff/lt_core.toml` |
 
 ## Drawn blocks
@@ -118,7 +118,7 @@ On a fresh machine, these two commands do all the set-up that they need:
 | `make main` | Builds the d_cosim library and runs the whole-circuit power-up with calibration at the typical corner, for both ramps and both start-up charges, and prints its figures |
 | `make test` | Builds the d_cosim library and the layouts, runs the project's own tests (ending with `N passed, N failed`), then `signoff run` on every configuration in `signoff/` |
 
-`make BENCH CORNER=NAME` runs one bench at one corner through `signoff sim`, for example `make startup CORNER=slow_cold`. The benches are `powerup`, `startup`, `repower`, `discharge`, `latch`, `loop`, `line`, `psrr`, `trim`, `trimstep`, `tempco`, `logic` and `model`. CI runs `.ci/run`, which installs what it uses and calls `make test` with an empty home folder. These targets run outside CI:
+`make BENCH CORNER=NAME` runs one bench at one corner through `signoff sim`, for example `make startup CORNER=slow_cold`. The benches are `powerup`, `startup`, `repower`, `discharge`, `latch`, `loop`, `line`, `psrr`, `trim`, `trimstep`, `tempco`, `floor`, `sag`, `reach`, `logic` and `model`. CI runs `.ci/run`, which installs what it uses and calls `make test` with an empty home folder. On a quiet 8-core machine the whole run takes about 11.5 minutes (`doc/notes/cpu_time.md`). These targets run outside CI:
 
 | Command | What it does |
 |---|---|
@@ -144,4 +144,4 @@ The corner crossings run through `signoff sim bench/crossings.toml` (see `doc/no
 | `signoff/` | The whole-circuit configuration, one configuration a drawn block, the locked limits and the pending list |
 | `doc/` | Datasheet, design review table, design notes, the plot script and the pictures |
 
-The resistor `res_xhigh_po` has no temperature coefficient in ngspice. The `tempco`, `trimstep` and `model` commands restore the PDK's tc1 (at the corner's sheet resistance) and tc2 by scaling every `res_xhigh_po` length in their copy of the netlist, one run a temperature, so their figures include the coefficient and the other benches' do not. Every run uses gear integration, set in `[spice]` of each configuration, because the default trapezoidal rule moved the start-up time by 5 us when its tolerance was tightened and once left a re-power run in a false state.
+The resistor `res_xhigh_po` has no temperature coefficient in ngspice. The `tempco`, `trimstep`, `floor`, `reach` and `model` commands restore the PDK's tc1 (at the corner's sheet resistance) and tc2 by scaling every `res_xhigh_po` length in their copy of the netlist, one run a temperature, so their figures include the coefficient and the other benches' do not. Their held-code points after the first of each chain start from an operating point seeded with the nodes of the point before (`doc/notes/benches.md`). Every run uses gear integration, set in `[spice]` of each configuration, because the default trapezoidal rule moved the start-up time by 5 us when its tolerance was tightened and once left a re-power run in a false state.

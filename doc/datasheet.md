@@ -44,7 +44,7 @@ The IP is two parts that you place side by side. The analog macro `lowtide` hold
 
 ## Characteristics
 
-The corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 70 C, resistors and capacitors low). Every limit is the specification's, and rows marked "own" are the project's. In the Source column, "extraction" means that `lt_core`, `lt_amp` and `lt_start` are simulated from their extracted layouts (Magic, capacitance only) while `lt_vout`, `lt_trim` and `lt_ctrl` stay schematics with estimated wire loads and junction areas. The run is the bench of `signoff run signoff/lowtide.toml` named in the last column, from the CI run in a clean clone of commit `bf960ed` (`.ci/run`), except the model's agreement, which comes from `signoff sim signoff/lowtide.toml model` at the three corners after its supply fit was mended (`doc/notes/model.md`), and the rows marked `tc_effect`, which come from an earlier circuit. `tc_effect` is a command of `bench/records.toml`, run outside CI at each corner.
+The corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 70 C, resistors and capacitors low). Every limit is the specification's, and rows marked "own" are the project's. In the Source column, "extraction" means that `lt_core`, `lt_amp` and `lt_start` are simulated from their extracted layouts (Magic, capacitance only) while `lt_vout`, `lt_trim` and `lt_ctrl` stay schematics with estimated wire loads and junction areas. The run is the bench of `signoff run signoff/lowtide.toml` named in the last column, from one CI run in a clean clone of commit `105bcba` (`.ci/run`), except the rows whose run is a command of `bench/records.toml`, run outside CI at each corner. The rows marked `tc_effect` come from an earlier circuit.
 
 | Figure | Limit | Worst case | Corner | Source | Run |
 |---|---|---|---|---|---|
@@ -53,14 +53,14 @@ The corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, resistors
 | Supply current after `ready`, other corners | printed only | 419.2 nA at fast_hot, 244.4 nA at slow_cold | fast_hot | extraction | `powerup` |
 | The same with the resistor TC restored | printed only | 468.8 nA at fast_hot, 228.1 nA at slow_cold | fast_hot | extraction, resistor TC restored | `tc_effect` |
 | `ready` after the supply crosses 1.62 V | at most 2 ms | 0.989 ms | fast_hot, 20 us ramp | extraction | `powerup` |
-| `vref` at `ready` against its settled value | at most 0.5 % | 1.9e-6 % | slow_cold | extraction | `powerup` |
+| `vref` at `ready` against its settled value | at most 0.5 % | 1.7e-6 % | slow_cold, 1 ms ramp | extraction | `powerup` |
 | Start-up circuit current after `ready` | at most 2 nA | 0.0125 nA | fast_hot | extraction | `powerup` |
 | Residual input offset after calibration (own) | at most 0.35 mV | 0.048 mV, code 16 at every corner | fast_hot | extraction | `powerup` |
 | Core start-up after the supply crosses 1.62 V | at most 500 us | 72.0 us | slow_cold, 20 us ramp, C1 at half supply | extraction | `startup` |
 | Loop phase margin | at least 50 deg | 74.1 deg | fast_hot | extraction | `loop` |
 | `vref` spread after calibration, sigma over mean, 20 samples | at most 0.667 % | 0.350 % | typical, mismatch | extraction | `trim` |
 | `vref` spread before calibration | printed only | 1.034 % | typical, mismatch | extraction | `trim` |
-| Temperature coefficient after calibration, 0 to 70 C | at most 60 ppm/C | 13.8 ppm/C | fast_hot | extraction, resistor TC restored | `tempco` |
+| Temperature coefficient after calibration, 0 to 70 C | at most 60 ppm/C | 13.9 ppm/C | fast_hot | extraction, resistor TC restored | `tempco` |
 | Temperature coefficient at typical (stretch) | at most 30 ppm/C | 12.3 ppm/C | typical | extraction, resistor TC restored | `tempco` |
 | Temperature coefficient over 10 calibrated mismatch samples (own) | at most 60 ppm/C | 51.2 ppm/C | typical, mismatch | extraction, resistor TC restored | `tempco` |
 | Trim step drift over 0 to 70 C (own) | at most 2 % | 1.31 % | fast_hot | extraction, resistor TC restored | `trimstep` |
@@ -72,14 +72,14 @@ The corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, resistors
 | Core start-up after a 1 ms fall to 0 V (own) | at most 500 us | 71.4 us | slow_cold | extraction | `discharge` |
 | Largest node excursion beyond the rails (own) | at most 0.3 V | 0.088 V | fast_hot | extraction | `powerup`, `startup` |
 | Model against transistors, settled `vref` | at most 3 mV | 0.896 mV at 35 C and 1.7 V or 50 C and 1.5 V (0.028 mV at the fitted point) | fast_hot | model and extraction, resistor TC restored | `model` |
-| Model trim reach below and above code 10000 (own) | at least 5 mV | 5.26 mV | slow_cold | model | `model` |
+| Model trim reach below and above code 10000 (own) | at least 5 mV | 5.26 mV | slow_cold | model's bit weights from held codes on the extraction, resistor TC restored | `reach` |
 | Failed checks of the logic testbench | 0 | 0 | | RTL and model | `logic` |
 | Unknown outputs of the logic after reset | 0 | 0 | | RTL | `logic` |
 | Routing, DRC and antenna violations of `lt_cal` | 0 | 0 | | layout of `lt_cal` | `flow` |
 | Setup slack, 5 % derate | at least 0 ns | 4997.7 ns | slow Liberty | layout of `lt_cal` | `flow` |
 | Hold slack, 5 % derate | at least 0 ns | 0.194 ns | fast Liberty | layout of `lt_cal` | `flow` |
 
-The supply current at fast_hot is above 400 nA: 419.2 nA in CI (418.8 nA in the earlier circuit that `tc_effect` ran on), and 468.8 nA with the resistor temperature coefficient restored, which is the better estimate of silicon. The specification binds the supply current at typical only, where it is 311.1 nA. The currents scale with temperature over R, so budget 470 nA for a hot, fast part.
+The supply current at fast_hot is above 400 nA: 419.2 nA in CI (418.8 nA in the earlier circuit that `tc_effect` ran on), and 468.8 nA with the resistor temperature coefficient restored, which is the better estimate of silicon. The specification binds the supply current at typical only, where it is 311.2 nA. The currents scale with temperature over R, so budget 470 nA for a hot, fast part.
 
 The supply rejection at 1 kHz is held at code 10000 in CI, where the two sides of the trim DAC carry equal currents and a supply dependence of its reference current cancels. Away from mid-scale it does not. At slow_cold a part that calibrates to code 10110, the top of the spread seen over mismatch, rejects 38.6 dB at 1 kHz, and 45.5 dB at code 01001, and at code 11111 33.1 dB (`signoff sim bench/records.toml psrr` after the amplifier's new load). The line regulation at the ends of the trim range was 2.03 mV at most on the earlier amplifier and was not run again.
 
@@ -89,7 +89,7 @@ Over fixed-seed mismatch samples at slow_cold and fast_hot (five power-ups and t
 
 ## Extended supply range
 
-In a power-sequencing domain the supply can sag below 1.62 V while a brown-out detector compares it against `vref`. The project holds its own rows down to 1.4 V. These figures come from the CI run of commit `bf960ed` (`powerup`, `floor` and `sag` in `signoff/lowtide.toml`), on the extracted `lt_core`, `lt_amp` and `lt_start`.
+In a power-sequencing domain the supply can sag below 1.62 V while a brown-out detector compares it against `vref`. The project holds its own rows down to 1.4 V. These figures come from the CI run of commit `105bcba` (`powerup`, `floor` and `sag` in `signoff/lowtide.toml`), on the extracted `lt_core`, `lt_amp` and `lt_start`.
 
 | Figure | Limit (own) | Worst case | Corner | Run |
 |---|---|---|---|---|
@@ -140,7 +140,7 @@ The comparator averages its input over the 40 us window in which `cal` is high, 
 
 ## Resistor temperature coefficient
 
-ngspice keeps the body of `res_xhigh_po` at its 25 C value at every temperature. The `tempco`, `trimstep` and `model` benches restore the kit's coefficient (tc1 = −1.47e-3 − 5e-7 × Rs at the corner's sheet resistance, tc2 = 2.7e-6) by scaling every resistor length in their copy of the netlist. The other benches do not, and the `tc_effect` command (`bench/records.toml`, outside CI) measures what that leaves out at the two corners.
+ngspice keeps the body of `res_xhigh_po` at its 25 C value at every temperature. The `tempco`, `trimstep`, `floor`, `reach` and `model` benches restore the kit's coefficient (tc1 = −1.47e-3 − 5e-7 × Rs at the corner's sheet resistance, tc2 = 2.7e-6) by scaling every resistor length in their copy of the netlist. The other benches do not, and the `tc_effect` command (`bench/records.toml`, outside CI) measures what that leaves out at the two corners.
 
 | Figure | Corner | CI bench | TC restored |
 |---|---|---|---|

@@ -64,3 +64,33 @@ Each cut was checked at the three corners with `signoff sim signoff/lowtide.toml
 | The trim reach on a bench of its own, `reach`, which holds the six codes of the model's bit weights | the DAC fault reruns six held points a corner instead of the whole `model` bench | trim reach 5.3075, 5.2637 and 5.3033 mV, equal to the model bench's within 1.2 uV |
 
 `tempco_mismatch` with the seeded points gave 11.393 to 51.168 ppm/C over its ten samples, as before (11.4 and 51.2 ppm/C in the CI run of `bf960ed`).
+
+### The whole run
+
+The whole `.ci/run` was run once in a clean clone of commit `105bcba`, with an empty home folder and a copy of the shared folder beside it, on the 8-core machine with nothing else running. `/usr/bin/time -v` gave 11 min 25 s of wall time, 76 min 18 s of user CPU time (4,578 s) and 95 s of system time, 681 % of one core on average. The one-minute load average, sampled every 30 s, stood at 7.9 to 8.3 for most of the spec check and fell to about 4 while its last runs ended. It exited 0: own tests 595 passed and 0 failed, SIGNOFF OPEN on `lowtide` (61 of 63 spec items, the two failures `floor_held_shift` and `floor_sag_shift` on the pending list, faults 4 of 4), and SIGNOFF PASS on `lt_amp`, `lt_core` and `lt_start`.
+
+| Part | Wall time |
+|---|---|
+| `signoff run signoff/lowtide.toml`, spec (63 items over three corners and the mismatch samples) | 590 s |
+| Its fault check, four planted faults | 35 s |
+| Package install, build, own tests, and `signoff/lt_amp.toml`, `lt_core.toml` and `lt_start.toml` | about 60 s |
+
+The time of each bench in the spec check is the sum over its runs of the time from the run's command file to its log, from the run folders. Every run is one ngspice or one command on one core, and eight ran at a time.
+
+| Bench | Runs | Run time, summed | Longest run | Started, ended (s into the spec check) |
+|---|---|---|---|---|
+| `powerup` | 25 | 19.1 min | 64 s | 0, 489 |
+| `trim` | 20 | 12.4 min | 41 s | 79, 193 |
+| `tempco` | 13 | 11.5 min | 68 s | 160, 365 |
+| `model` | 3 | 7.2 min | 148 s | 194, 342 |
+| `sag` | 3 | 5.9 min | 127 s | 456, 587 |
+| `repower` | 3 | 4.5 min | 97 s | 397, 496 |
+| `floor` | 3 | 3.1 min | 63 s | 400, 465 |
+| `startup` | 32 | 2.9 min | 7 s | 55, 402 |
+| `flow` | 1 | 1.2 min | 74 s | 197, 270 |
+| `reach` | 3 | 1.2 min | 29 s | 507, 540 |
+| `trimstep` | 3 | 1.1 min | 23 s | 465, 511 |
+| `discharge`, `loop`, `line`, `latch`, `psrr`, `logic` | 16 | 1.6 min | 17 s | |
+| All | 126 | 72 min | | 0, 587 |
+
+The three sags start last, because their rows come late in `signoff/lowtide.toml`, and set the last two minutes. The run was not repeated on two cores. By its 76 CPU-min it would take about 40 minutes there, inside the 120-minute limit.
