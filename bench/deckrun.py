@@ -135,3 +135,12 @@ def hold(folder, settings, netlist, temperature, code, vdd=None, seeds=None):
     return {"vref": vref, "vin": printed(log, "vin_op_v"), "bias": printed(log, "ibias_ratio"),
             "output": printed(log, "output_ratio"), "excursion": excursion(folder),
             "seeds": {name: printed(log, f"seed_{name}") for name in SEEDS}}
+
+
+def hold_chain(folder, settings, netlist, points):
+    """Settled points for (temperature, code, vdd) in order, each after the first seeded by the one before it."""
+    seeds = None
+    for temperature, code, vdd in points:
+        point = hold(folder, settings, netlist, temperature, code, vdd, seeds)
+        seeds = point["seeds"]
+        yield point

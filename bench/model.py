@@ -257,12 +257,12 @@ def main():
     wanted = {(temperature, MID_CODE, corner_vdd) for temperature in TEMPERATURES}
     wanted |= {(corner_temp, code, corner_vdd) for code in HELD_CODES}
     wanted |= {(corner_temp, MID_CODE, vdd) for vdd in SUPPLIES}
-    # Each point starts from the nodes of the one before it
-    points, worst, seeds = {}, 0.0, None
-    for temperature, code, vdd in sorted(wanted):
-        point = deckrun.hold(folder, settings, netlist, temperature, code, None if vdd == corner_vdd else vdd, seeds)
+    points, worst = {}, 0.0
+    order = sorted(wanted)
+    chain = deckrun.hold_chain(folder, settings, netlist,
+                               [(temperature, code, None if vdd == corner_vdd else vdd) for temperature, code, vdd in order])
+    for (temperature, code, vdd), point in zip(order, chain):
         points[(temperature, code, vdd)] = point
-        seeds = point["seeds"]
         worst = max(worst, point["excursion"])
         print(f"model: {temperature} C, code {code:2d}, {vdd:g} V: vref {point['vref']:.6f} V, "
               f"vb - va {point['vin'] * 1e3:+.4f} mV", flush=True)

@@ -19,13 +19,11 @@ def main():
 
     # Hold the codes about mid-scale
     # These are the runs from which the model bench takes its bit weights, at the corner's own
-    # temperature and supply, so the reach below is the model's. Each starts from the nodes of the one
-    # before it.
-    held, worst, seeds = {}, 0.0, None
-    for code in model.HELD_CODES:
-        point = deckrun.hold(folder, settings, netlist, temperature, code, seeds=seeds)
+    # temperature and supply, so the reach below is the model's.
+    held, worst = {}, 0.0
+    chain = deckrun.hold_chain(folder, settings, netlist, [(temperature, code, None) for code in model.HELD_CODES])
+    for code, point in zip(model.HELD_CODES, chain):
         held[code] = point
-        seeds = point["seeds"]
         worst = max(worst, point["excursion"])
         print(f"reach: code {code:2d}: vb - va {point['vin'] * 1e3:+.4f} mV", flush=True)
 

@@ -22,11 +22,9 @@ def main():
     print(f"tempco: {settings['corner']} calibrated to code {code:05b}, rail excursion {worst:.3g} V", flush=True)
 
     # Hold the code over temperature
-    # Each point starts from the nodes of the one before it
-    values, seeds = [], None
-    for temperature in TEMPERATURES:
-        point = deckrun.hold(folder, settings, netlist, temperature, code, seeds=seeds)
-        seeds = point["seeds"]
+    values = []
+    chain = deckrun.hold_chain(folder, settings, netlist, [(temperature, code, None) for temperature in TEMPERATURES])
+    for temperature, point in zip(TEMPERATURES, chain):
         values.append(point["vref"])
         worst = max(worst, point["excursion"])
         print(f"tempco: {temperature} C vref {point['vref']:.6f} V", flush=True)

@@ -30,13 +30,12 @@ def main():
 
     # Take the mid-scale step at each temperature
     # The loop forces vb - va to cancel the whole offset, so two codes apart it moves by two steps.
-    # Each point starts from the nodes of the one before it
-    steps, seeds = {}, None
+    steps = {}
     worst = 0.0
+    chain = deckrun.hold_chain(folder, settings, netlist,
+                               [(temperature, code, None) for temperature in TEMPERATURES for code in CODES])
     for temperature in TEMPERATURES:
-        low = deckrun.hold(folder, settings, netlist, temperature, CODES[0], seeds=seeds)
-        high = deckrun.hold(folder, settings, netlist, temperature, CODES[1], seeds=low["seeds"])
-        seeds = high["seeds"]
+        low, high = next(chain), next(chain)
         steps[temperature] = (high["vin"] - low["vin"]) / (CODES[1] - CODES[0])
         worst = max(worst, low["excursion"], high["excursion"])
         print(f"trimstep: {temperature} C step {steps[temperature] * 1e3:.4f} mV", flush=True)
