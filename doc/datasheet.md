@@ -79,7 +79,7 @@ The corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, resistors
 | Setup slack, 5 % derate | at least 0 ns | 4997.7 ns | slow Liberty | layout of `lt_cal` | `flow` |
 | Hold slack, 5 % derate | at least 0 ns | 0.194 ns | fast Liberty | layout of `lt_cal` | `flow` |
 
-The supply current at fast_hot is above 400 nA: 419.2 nA in CI (418.8 nA in the earlier circuit that `tc_effect` ran on), and 468.8 nA with the resistor temperature coefficient restored, which is the better estimate of silicon. The specification binds the supply current at typical only, where it is 311.2 nA. The currents scale with temperature over R, so budget 470 nA for a hot, fast part.
+The supply current at fast_hot is above 400 nA: 419.2 nA in CI (418.8 nA in the earlier circuit that `tc_effect` ran on), and 468.8 nA with the resistor temperature coefficient restored, which is the better estimate of silicon. The specification binds the supply current at typical only, where it is 311.2 nA. The currents scale with temperature over R, so budget 470 nA for the analog macro of a hot, fast part. The leakage of `lt_cal` comes on top.
 
 The supply rejection at 1 kHz is held at code 10000 in CI, where the two sides of the trim DAC carry equal currents and a supply dependence of its reference current cancels. Away from mid-scale it does not. At slow_cold a part that calibrates to code 10110, the top of the spread seen over mismatch, rejects 38.6 dB at 1 kHz, and 45.5 dB at code 01001, and at code 11111 33.1 dB (`signoff sim bench/records.toml psrr` after the amplifier's new load). The line regulation at the ends of the trim range was 2.03 mV at most on the earlier amplifier and was not run again.
 
@@ -116,7 +116,7 @@ The clock must run from power-up, and `rst_n` is released by the chip's power-on
 | Reclose | 32 | `cal` low, loop closed on the final code |
 | Ready | held | `ready` high, code held, clock gated |
 
-`ready` rises on the 94th clock edge after the later of the `core_ok` rise and the `rst_n` release. The core starts within 72.0 us after the supply crosses 1.62 V, and `ready` follows about 0.99 ms after the crossing. While `cal` is high, the trim DAC adds half a step to the comparison, so the code found is the one nearest to the null and the residual is about half a step (0.18 mV at the input, 1.9 mV at `vref`) at most. Any release of `rst_n` calibrates again.
+`ready` rises on the 94th clock edge after the later of the `core_ok` rise and the `rst_n` release. The core starts within 72.0 us after the supply crosses 1.62 V, and `ready` follows about 0.99 ms after the crossing. While `cal` is high, the trim DAC adds half a step to the comparison, so the code found is within one step of the null, and in most parts the nearest code. Over 40 mismatch samples at typical (seed 71, `trim` in `signoff/lowtide.toml`), 6 residuals lay above 0.175 mV, half the nominal step, and the largest reached 0.237 mV at the input (`residual_half_step` on the pending list). Any release of `rst_n` calibrates again.
 
 The comparator must settle within four periods (40 us) after `cal` rises. The logic testbench shows the right code with a comparator delay of 39 us, and code 00000 with 41 us.
 
